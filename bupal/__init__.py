@@ -1,0 +1,1 @@
+"""Bupal: CPL arithmetic cells for IHP SG13G2."""

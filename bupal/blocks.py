@@ -1,0 +1,169 @@
+"""Cell-level primitives: pass strip, output inverter with restorer, rows.
+
+A CPL cell is one nMOS pass strip between two output blocks. Each output
+block is a CMOS inverter (fingers sharing gate columns) and one pMOS of the
+cross-coupled restorer, in one stepped pMOS diffusion with the inverter's
+innermost source. Vertical levels come from the rule table and the template
+(Levels); horizontal places from the contact pitch.
+"""
+from dataclasses import dataclass
+
+from .errors import BupalError
+
+
+@dataclass
+class Levels:
+    """Vertical levels in nm, from the template, the rules and the vector."""
+    n_bot: int      # nMOS diffusion bottom (inverters)
+    n_top_max: int  # highest nMOS diffusion top
+    p_top: int      # pMOS diffusion top
+    p_bot_min: int  # lowest pMOS diffusion bottom
+    bar_lo: int     # low GatPoly bar (under the pass strip), centre
+    s_bot: int      # pass strip bottom
+    s_top: int      # pass strip top
+    bar_hi: int     # high GatPoly bar (over the pass strip), centre
+    y1: int         # first cross-coupling level, centre
+    y2: int         # second cross-coupling level, centre
+    yg: int         # inverter gate pad level, centre
+    an_y: int       # Metal1 track joining the strip's ends, centre
+
+
+def levels(r, pass_w):
+    g2 = r.gate_length // 2
+    pp = r.poly_pad // 2
+    tap_top = r.t("tap_act_height") // 2
+    psd_half = r.t("psd_ptap_half")
+    nw, psd_p = r.t("nwell_bottom"), r.t("psd_pmos_bottom")
+    psd_top = r.t("psd_pmos_top")
+    ntap_bot = r.t("height") - tap_top
+    n_bot = max(tap_top + r.act_space, psd_half + r.psd_nact_space,
+                psd_half + r.psd_ngate_space)
+    n_top_max = min(nw - r.nwell_nact_space, psd_p - r.psd_ngate_space)
+    p_top = min(psd_top - r.psd_pgate_encl, psd_top - r.psd_pact_encl,
+                ntap_bot - r.act_space)
+    p_bot_min = max(nw + r.nwell_pact_encl, psd_p + r.psd_pgate_encl)
+    bar_lo = tap_top + r.poly_act_space + g2
+    s_bot = max(bar_lo + g2 + r.poly_space + r.poly_endcap, n_bot)
+    s_top = s_bot + pass_w
+    bar_hi = s_top + r.poly_endcap + r.poly_space + g2
+    y1 = bar_hi + g2 + r.poly_space + pp
+    y2 = y1 + g2 + r.poly_space + pp
+    yg = y1 - g2 - r.poly_space - pp
+    rail_top = r.t("rail_width") // 2
+    an_y = rail_top + r.m1_wide_space + r.m1_width // 2  # long run beside a rail
+    return Levels(n_bot, n_top_max, p_top, p_bot_min, bar_lo, s_bot, s_top,
+                  bar_hi, y1, y2, yg, an_y)
+
+
+def pass_strip(b, L, x0, nets):
+    """One nMOS diffusion: contacts at x0 + k * pitch, gates between.
+
+    nets: contact net names, left to right; returns the contact and gate x.
+    """
+    r = b.r
+    p, ext = r.cont_pitch, r.cont_size // 2 + r.act_cont_encl
+    xs = [x0 + k * p for k in range(len(nets))]
+    gates = [x + p // 2 for x in xs[:-1]]
+    b.rect("Activ", xs[0] - ext, L.s_bot, xs[-1] + ext, L.s_top)
+    return xs, gates
+
+
+def output_block(b, L, s, x_src, side, with_restorer):
+    """Output inverter (fingers outward from x_src) and one restorer pMOS.
+
+    side = -1 draws the block to the left of the pass strip (fingers grow
+    left, restorer to the right of x_src), +1 its mirror. Returns the x of
+    the output column(s), the restorer gate column, the restorer drain
+    column and the inverter gate pad.
+    """
+    r = b.r
+    p, ext = r.cont_pitch, r.cont_size // 2 + r.act_cont_encl
+    nf, wn, wp = s["inv_nf"], s["inv_wn"], s["inv_wp"]
+    n_top, p_bot = L.n_bot + wn, L.p_top - wp
+    cols = [x_src + side * i * p for i in range(nf + 1)]
+    gates = [x_src + side * (i * p + p // 2) for i in range(nf)]
+    lo, hi = min(cols) - ext, max(cols) + ext
+    b.rect("Activ", lo, L.n_bot, hi, n_top)
+    b.rect("Activ", lo, p_bot, hi, L.p_top)
+    # Inverter gate columns, joined at the pad level; pad on the inner source.
+    for g in gates:
+        b.poly(g, L.n_bot - r.poly_endcap, L.p_top + r.poly_endcap)
+    inner = gates[-1] if side < 0 else gates[0]
+    pp = r.poly_pad // 2
+    b.rect("GatPoly", inner, L.yg - pp, x_src, L.yg + pp)  # no notch beside the pad
+    if nf > 1:
+        b.hpoly(min(gates), max(gates), L.yg)
+    b.poly_contact(x_src, L.yg)
+    pad_m1_lo = L.yg - r.m1_pad // 2
+    pad_m1_hi = L.yg + r.m1_pad // 2
+    outs = []
+    for i, x in enumerate(cols):
+        if i % 2 == 0:  # source: VSS below, VDD above, clear of the pad
+            n0, n1 = b.sd(x, L.n_bot, n_top, m1_lo=0)
+            if n1 + r.m1_space > pad_m1_lo:
+                raise BupalError(f"inv_wn = {wn / 1000} um: source Metal1 reaches the gate pad (limit {(pad_m1_lo - r.m1_space - L.n_bot + r.act_cont_encl - r.m1_cont_endcap) / 1000} um)")
+            p0, p1 = b.sd(x, p_bot, L.p_top, m1_hi=r.t("height"))
+            if p0 - r.m1_space < pad_m1_hi:
+                raise BupalError(f"inv_wp = {wp / 1000} um: source Metal1 reaches the gate pad")
+        else:  # drain: one Metal1 column from nMOS to pMOS
+            n0, _ = b.sd(x, L.n_bot, n_top)
+            _, p1 = b.sd(x, p_bot, L.p_top)
+            b.vwire(x, n0, p1)
+            outs.append((x, n0, p1))
+    if len(outs) > 1:
+        b.hwire(outs[0][0], outs[-1][0], L.yg)
+    # Restorer pMOS: gate beside the inner source, drain beyond it. The
+    # gate keeps Gat.d from the wider inverter diffusion where they step.
+    rl = s["rest_l"] if with_restorer else r.gate_length
+    rw = s["rest_w"] if with_restorer else 0
+    edge = r.cont_size // 2 + r.actcont_poly_space
+    if with_restorer and rw < wp:
+        edge = max(edge, ext + r.poly_act_space)
+    g_in = x_src - side * edge                # gate edge facing x_src
+    g_out = g_in - side * rl                  # gate edge facing the drain
+    rd = g_out - side * (r.actcont_poly_space + r.cont_size // 2)
+    if with_restorer:
+        a0, a1 = sorted((x_src + side * ext, rd - side * ext))
+        b.rect("Activ", a0, L.p_top - rw, a1, L.p_top)
+        b.rect("GatPoly", min(g_in, g_out), L.p_top - rw - r.poly_endcap,
+               max(g_in, g_out), L.p_top + r.poly_endcap)
+        d_top = b.sd(rd, L.p_top - rw, L.p_top)[1]
+    else:
+        d_top = 0
+    return outs, (min(g_in, g_out), max(g_in, g_out)), rd, d_top
+
+
+def drain_offset(r, s, with_restorer):
+    """Distance from an output block's inner source to its restorer drain."""
+    ext = r.cont_size // 2 + r.act_cont_encl
+    rl = s["rest_l"] if with_restorer else r.gate_length
+    edge = r.cont_size // 2 + r.actcont_poly_space
+    if with_restorer and s["rest_w"] < s["inv_wp"]:
+        edge = max(edge, ext + r.poly_act_space)
+    return edge + rl + r.actcont_poly_space + r.cont_size // 2
+
+
+def finish(b, pins):
+    """Shift the drawing inside the cell, draw the frame and the pins.
+
+    The left margin keeps half of each space rule to the cell edge, so that
+    cells abut; the width is the next whole number of sites.
+    """
+    r = b.r
+    # Activ also keeps pSD.c inside the pSD that overhangs the edge.
+    margins = {"Activ": max((r.act_space + 1) // 2, r.psd_pact_encl - r.t("psd_overhang")),
+               "GatPoly": (r.poly_space + 1) // 2, "Metal1": (r.m1_space + 1) // 2}
+    lo = min(b.cell.bbox_per_layer(b.li[k]).left - m for k, m in margins.items())
+    hi = max(b.cell.bbox_per_layer(b.li[k]).right + m for k, m in margins.items())
+    lo = r.snap_up(lo) if lo % r.grid else lo
+    dx = -lo
+    b.shift(dx)
+    site = r.t("site_width")
+    width = -(-(hi - lo) // site) * site
+    b.frame(width)
+    h, rw = r.t("height"), r.t("rail_width")
+    b.pin("VSS", 0, -rw // 2, width, rw // 2)
+    b.pin("VDD", 0, h - rw // 2, width, h + rw // 2)
+    for net, (x1, y1, x2, y2) in pins.items():
+        b.pin(net, x1 + dx, y1, x2 + dx, y2)
+    return width

@@ -1,0 +1,65 @@
+"""Sizing vectors (cells/NAME/sizing.toml): read, snap-checked, bounded.
+
+A vector is judged before anything is drawn: every length on the 0.005 um
+grid, every width at or above the rule that bounds it, every count whole.
+"""
+import tomllib
+from pathlib import Path
+
+from .errors import BupalError
+from .rules import nm
+
+LENGTHS = {  # key: (rule entries whose value is the least legal length)
+    "pass_w": ("cont_size", "act_cont_encl", "act_cont_encl"),
+    "inv_wn": ("cont_size", "act_cont_encl", "act_cont_encl"),
+    "inv_wp": ("cont_size", "act_cont_encl", "act_cont_encl"),
+    "rest_w": ("cont_size", "act_cont_encl", "act_cont_encl"),
+    "rest_l": ("gate_length",),
+}
+COUNTS = {"inv_nf": 1}
+FLAGS = {"restorer"}
+
+
+def load(path, cell, rules, params):
+    """The vector of `cell` from `path`, lengths in nm; BupalError if bad."""
+    path = Path(path)
+    if not path.is_file():
+        raise BupalError(f"{path}: sizing vector missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise BupalError(f"{path}: not TOML: {e}") from None
+    if data.get("cell") != cell:
+        raise BupalError(f"{path}: cell = {data.get('cell')!r}, expected {cell!r}")
+    vec = data.get("vector")
+    if not isinstance(vec, dict):
+        raise BupalError(f"{path}: no [vector] table")
+    out = {}
+    for key in params:
+        if key not in vec:
+            raise BupalError(f"{path}: entry {key} missing")
+        v = vec[key]
+        if key in FLAGS:
+            if not isinstance(v, bool):
+                raise BupalError(f"{path}: entry {key} = {v!r} is not true or false")
+            out[key] = v
+        elif key in COUNTS:
+            if not isinstance(v, int) or isinstance(v, bool) or v < COUNTS[key]:
+                raise BupalError(f"{path}: entry {key} = {v!r} is not a whole number >= {COUNTS[key]}")
+            out[key] = v
+        elif key in LENGTHS:
+            if not isinstance(v, (int, float)) or isinstance(v, bool):
+                raise BupalError(f"{path}: entry {key} = {v!r} is not a length in um")
+            if abs(v / 0.001 - round(v / 0.001)) > 1e-6 or nm(v) % rules.grid:
+                raise BupalError(f"{path}: entry {key} = {v} um is off the {rules.grid / 1000} um grid")
+            least = sum(getattr(rules, e) for e in LENGTHS[key])
+            if nm(v) < least:
+                names = " + ".join(rules.kit(e) for e in LENGTHS[key])
+                raise BupalError(f"{path}: entry {key} = {v} um is below the limit {least / 1000} um ({names})")
+            out[key] = nm(v)
+        else:
+            raise BupalError(f"{path}: entry {key} has no rule in bupal/sizing.py")
+    extra = set(vec) - set(params)
+    if extra:
+        raise BupalError(f"{path}: unknown entries {sorted(extra)}")
+    return out

@@ -1,0 +1,14 @@
+// cpl_xor2_1: functional model of the CPL XOR2 (architecture section 1).
+// X = A ^ B and X_N its complement, over both rails: an output is x while
+// an input pair is illegal (A == A_N or B == B_N), as the pass network
+// then drives its nodes from both rails or none.
+`timescale 1ns / 1ps
+`celldefine
+module cpl_xor2_1 (A, A_N, B, B_N, X, X_N);
+  input A, A_N, B, B_N;
+  output X, X_N;
+  wire legal = (A ^ A_N) & (B ^ B_N);
+  assign X = (legal === 1'b1) ? (A & B_N | A_N & B) : 1'bx;
+  assign X_N = (legal === 1'b1) ? (A & B | A_N & B_N) : 1'bx;
+endmodule
+`endcelldefine
