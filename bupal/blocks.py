@@ -155,7 +155,7 @@ def finish(b, pins):
                "GatPoly": (r.poly_space + 1) // 2, "Metal1": (r.m1_space + 1) // 2}
     lo = min(b.cell.bbox_per_layer(b.li[k]).left - m for k, m in margins.items())
     hi = max(b.cell.bbox_per_layer(b.li[k]).right + m for k, m in margins.items())
-    lo = r.snap_up(lo) if lo % r.grid else lo
+    lo = (lo // r.grid) * r.grid  # down: the margin never shrinks
     dx = -lo
     b.shift(dx)
     site = r.t("site_width")
@@ -167,3 +167,20 @@ def finish(b, pins):
     for net, (x1, y1, x2, y2) in pins.items():
         b.pin(net, x1 + dx, y1, x2 + dx, y2)
     return width
+
+
+def check_fit(r, L, s):
+    """Upper bounds of a vector that the row height sets; BupalError if past."""
+    cont = r.cont_size // 2 + r.polycont_act_space  # pad contact half + Cnt.e
+    line_top = {"y1": L.y1 + r.gate_length // 2, "y2": L.y2 + r.gate_length // 2}
+    bounds = [
+        ("pass_w", s["pass_w"], L.n_top_max - L.s_bot, "NW.d, pSD.j"),
+        ("inv_wn", s["inv_wn"], min(L.n_top_max, L.yg - cont) - L.n_bot, "NW.d, Cnt.e"),
+        ("inv_wp", s["inv_wp"], L.p_top - max(L.p_bot_min, L.yg + cont), "NW.c, Cnt.e"),
+    ]
+    if s["restorer"]:
+        lim = min(s["inv_wp"], L.p_top - max(line_top.values()) - r.poly_act_space)
+        bounds.append(("rest_w", s["rest_w"], lim, "inv_wp, Gat.d"))
+    for key, v, lim, why in bounds:
+        if v > lim:
+            raise BupalError(f"entry {key} = {v / 1000} um is above the limit {lim / 1000} um ({why})")

@@ -78,3 +78,66 @@ def kit_layers(path=None, cell=REFERENCE_CELL):
                         for b in (s.bbox() for s in c.shapes(li).each())})
         out[name] = boxes
     return out
+
+
+def drc_grid():
+    """The kit DRC deck's manufacturing grid in um."""
+    import json
+    path = kit_dir().parent.parent / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    if not path.is_file():
+        raise BupalError(f"{path}: kit file missing")
+    return json.loads(path.read_text())["drc_rules"]["grid"]
+
+
+def kit_template():
+    """The template's values (um) as the kit's LEF and GDS draw them."""
+    name, site_w, height = kit_site()
+    rails = kit_rails()
+    lay = kit_layers()
+    width = lay["prBoundary"][0][2]
+    full = lambda boxes: [b for b in boxes if b[0] <= 0 and b[2] >= width]
+    taps = sorted(full(lay["Activ"]), key=lambda b: b[1])
+    nwell = lay["NWell"][0]
+    psd = sorted(full([(b[0], b[1], b[2], b[3]) for b in lay["pSD"]]), key=lambda b: b[1])
+    conts = sorted({b[0] for b in lay["Cont"] if b[1] < taps[0][3]})
+    vss, vdd = rails["VSS"], rails["VDD"]
+    return {
+        "grid": drc_grid(),
+        "site_width": site_w,
+        "height": height,
+        "rail_width": round(vss[1] - vss[0], 3),
+        "rail_centres": (round((vss[0] + vss[1]) / 2, 3), round((vdd[0] + vdd[1]) / 2, 3)),
+        "tap_act_height": round(taps[0][3] - taps[0][1], 3),
+        "tap_centres": tuple(round((t[1] + t[3]) / 2, 3) for t in taps),
+        "tap_cont_offset": conts[0],
+        "tap_cont_pitch": round(conts[1] - conts[0], 3),
+        "nwell_bottom": nwell[1],
+        "nwell_top": nwell[3],
+        "nwell_overhang": round(-nwell[0], 3),
+        "psd_overhang": round(-psd[0][0], 3),
+        "psd_ptap_half": psd[0][3],
+        "psd_pmos_bottom": psd[1][1],
+        "psd_pmos_top": psd[1][3],
+    }
+
+
+def ours(template):
+    """The same keys from tech/rules.toml [template], rails and taps on the row edges."""
+    t = dict(template)
+    t["rail_centres"] = (0.0, t["height"])
+    t["tap_centres"] = (0.0, t["height"])
+    return t
+
+
+def mismatches(mine, kit):
+    """Keys whose values differ (0.5 nm tolerance), and keys either side lacks."""
+    out = []
+    for key in sorted(set(mine) | set(kit)):
+        a, b = mine.get(key), kit.get(key)
+        if a is None or b is None:
+            out.append(f"{key}: ours {a!r}, kit {b!r}")
+            continue
+        aa, bb = (a, b) if isinstance(a, tuple) else ((a,), (b,))
+        if len(aa) != len(bb) or any(abs(x - y) > 0.0005 for x, y in zip(aa, bb)):
+            out.append(f"{key}: ours {a!r}, kit {b!r}")
+    return out

@@ -7,7 +7,7 @@ Metal1 track plan, bottom to top: VSS rail; A_N track joining the strip's
 ends; pass strip; B_N bar (GatPoly); y1 (x_n to the left restorer gate,
 GatPoly under the x column); y2 (x to the right restorer gate); VDD rail.
 """
-from bupal.blocks import drain_offset, finish, levels, output_block, pass_strip
+from bupal.blocks import check_fit, drain_offset, finish, levels, output_block, pass_strip
 
 PARAMS = ("pass_w", "inv_wn", "inv_wp", "inv_nf", "restorer", "rest_w", "rest_l")
 
@@ -15,6 +15,7 @@ PARAMS = ("pass_w", "inv_wn", "inv_wp", "inv_nf", "restorer", "rest_w", "rest_l"
 def draw(b, s):
     r = b.r
     L = levels(r, s["pass_w"])
+    check_fit(r, L, s)
     g2, m1p = r.gate_length // 2, r.m1_pad // 2
     ext = r.cont_size // 2 + r.act_cont_encl
     rest = s["restorer"]

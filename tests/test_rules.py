@@ -1,0 +1,27 @@
+"""Each rule-table entry names a rule that the kit's DRC deck reports."""
+import re
+from pathlib import Path
+
+import pytest
+
+from bupal import template
+from bupal.rules import Rules
+
+DECKS = template.kit_dir().parent.parent / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
+
+
+@pytest.fixture(scope="module")
+def reported():
+    files = list(DECKS.rglob("*.drc"))
+    assert files, f"{DECKS}: no DRC deck"
+    text = "\n".join(f.read_text(errors="replace") for f in files)
+    return set(re.findall(r"""\.output\(\s*['"]([A-Za-z0-9_.]+)['"]""", text))
+
+
+@pytest.mark.parametrize("entry", sorted(Rules().entries))
+def test_entry_names_a_deck_rule(reported, entry):
+    assert Rules().kit(entry) in reported
+
+
+def test_unknown_rule_name_is_not_reported(reported):
+    assert "Gat.zz" not in reported
