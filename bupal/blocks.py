@@ -26,6 +26,7 @@ class Levels:
     y2: int         # second cross-coupling level, centre
     yg: int         # inverter gate pad level, centre
     an_y: int       # Metal1 track joining the strip's ends, centre
+    clo: int        # lowest contact of the strip's inner columns (clear of an_y)
 
 
 def levels(r, pass_w):
@@ -51,8 +52,9 @@ def levels(r, pass_w):
     yg = y1 - g2 - r.poly_space - pp
     rail_top = r.t("rail_width") // 2
     an_y = rail_top + r.m1_wide_space + r.m1_width // 2  # long run beside a rail
+    clo = an_y + r.m1_width // 2 + r.m1_space + r.m1_cont_endcap
     return Levels(n_bot, n_top_max, p_top, p_bot_min, bar_lo, s_bot, s_top,
-                  bar_hi, y1, y2, yg, an_y)
+                  bar_hi, y1, y2, yg, an_y, clo)
 
 
 def pass_strip(b, L, x0, nets):
@@ -184,3 +186,7 @@ def check_fit(r, L, s):
     for key, v, lim, why in bounds:
         if v > lim:
             raise BupalError(f"entry {key} = {v / 1000} um is above the limit {lim / 1000} um ({why})")
+    # The strip's inner columns hold a contact above the A_N track.
+    least = L.clo + r.cont_size + r.act_cont_encl - L.s_bot
+    if s["pass_w"] < least:
+        raise BupalError(f"entry pass_w = {s['pass_w'] / 1000} um is below the limit {least / 1000} um (M1.e, M1.b, Cnt.c)")

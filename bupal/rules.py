@@ -72,19 +72,10 @@ class Rules:
         return self.entries[name]["kit"]
 
     # Derived values (section 2a: chosen above a rule, judged by cell DRC).
-    def snap_up(self, v):
-        g = self.grid
-        return -(-v // g) * g
-
     @property
     def cont_pitch(self):
         """Contact centre to contact centre across one minimum gate."""
         return self.cont_size + 2 * self.actcont_poly_space + self.gate_length
-
-    @property
-    def min_contacted_w(self):
-        """Least diffusion width that holds one contact."""
-        return self.cont_size + 2 * self.act_cont_encl
 
     @property
     def m1_pad(self):

@@ -84,6 +84,13 @@ def test_at_row_limit_builds(proj):
     assert p.returncode == 0, p.stderr
 
 
+def test_below_row_limit(proj):
+    edit(sizing(proj), "pass_w = 0.50 ", "pass_w = 0.345")
+    p, built = gen(proj, "cpl_xor2_1")
+    one_line(p, "sizing.toml", "pass_w", "below the limit 0.35")
+    assert built == []
+
+
 def test_unknown_cell(proj):
     p, built = gen(proj, "cpl_nope_1")
     one_line(p, "cpl_nope_1", "unknown cell")

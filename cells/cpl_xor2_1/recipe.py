@@ -42,7 +42,7 @@ def draw(b, s):
         b.sd(x, L.s_bot, L.s_top, m1_lo=low)
     b.hwire(an0, an1, L.an_y)
     # Inner columns keep Metal1 space above the A_N track.
-    clo = L.an_y + r.m1_width // 2 + r.m1_space + r.m1_cont_endcap
+    clo = L.clo
     c_lo, _ = b.sd(xa, L.s_bot, L.s_top, m1_hi=L.y2 + m1p, clo=clo)
     b.sd(xx, L.s_bot, L.s_top, m1_hi=L.y2, clo=clo)
     b.sd(xxn, L.s_bot, L.s_top, m1_hi=L.y1, clo=clo)
