@@ -103,10 +103,10 @@ def output_block(b, L, s, x_src, side, with_restorer):
         if i % 2 == 0:  # source: VSS below, VDD above, clear of the pad
             n0, n1 = b.sd(x, L.n_bot, n_top, m1_lo=0)
             if n1 + r.m1_space > pad_m1_lo:
-                raise BupalError(f"inv_wn = {wn / 1000} um: source Metal1 reaches the gate pad (limit {(pad_m1_lo - r.m1_space - L.n_bot + r.act_cont_encl - r.m1_cont_endcap) / 1000} um)")
+                raise BupalError(f"entry inv_wn = {wn / 1000} um: its source Metal1 comes within M1.b of the gate pad")
             p0, p1 = b.sd(x, p_bot, L.p_top, m1_hi=r.t("height"))
             if p0 - r.m1_space < pad_m1_hi:
-                raise BupalError(f"inv_wp = {wp / 1000} um: source Metal1 reaches the gate pad")
+                raise BupalError(f"entry inv_wp = {wp / 1000} um: its source Metal1 comes within M1.b of the gate pad")
         else:  # drain: one Metal1 column from nMOS to pMOS
             n0, _ = b.sd(x, L.n_bot, n_top)
             _, p1 = b.sd(x, p_bot, L.p_top)

@@ -6,6 +6,7 @@ schematic's *.PININFO line.
 """
 import klayout.db as kdb
 
+from .draw import LAYERS
 from .errors import BupalError
 
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -24,12 +25,12 @@ def rects(region, dbu):
 def write(layout, cell, pins, site, path):
     """Write the LEF of `cell` (klayout Cell in `layout`) to `path`."""
     dbu = layout.dbu
-    m1 = kdb.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged()
+    m1 = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged()
     labels = {}
-    for s in cell.shapes(layout.layer(8, 25)).each():
+    for s in cell.shapes(layout.layer(*LAYERS["Metal1.text"])).each():
         if s.is_text():
             labels.setdefault(s.text.string, []).append(kdb.Point(s.text.x, s.text.y))
-    box = cell.bbox_per_layer(layout.layer(189, 4))
+    box = cell.bbox_per_layer(layout.layer(*LAYERS["prBoundary"]))
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;",

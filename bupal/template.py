@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .draw import LAYERS
 from .errors import BupalError
 
 REFERENCE_CELL = "sg13g2_inv_1"  # a one-finger kit cell: rails, taps, wells
@@ -68,8 +69,8 @@ def kit_layers(path=None, cell=REFERENCE_CELL):
     if c is None:
         raise BupalError(f"{path}: no cell {cell}")
     out = {}
-    for name, ld in {"Activ": (1, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
-                     "prBoundary": (189, 4)}.items():
+    for name in ("Activ", "Cont", "NWell", "pSD", "prBoundary"):
+        ld = LAYERS[name]
         li = ly.find_layer(*ld)
         if li is None:
             raise BupalError(f"{path}: {cell} has no layer {name} {ld}")

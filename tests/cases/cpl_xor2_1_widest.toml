@@ -5,9 +5,9 @@ chosen_by = "test case"
 
 [vector]
 pass_w = 0.73
-inv_wn = 0.69
+inv_wn = 0.96
 inv_wp = 1.215
 inv_nf = 3
 restorer = true
-rest_w = 0.50
+rest_w = 0.51
 rest_l = 0.13
