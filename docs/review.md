@@ -18,3 +18,21 @@ section 14 (order of work); "open" means the step that shows the fix has not lan
 | R11 | loop dies on its own reject case; workers change the answer | three outcomes; fixed batches; rounded ranking and printing | step 5: sizing loop, 1 and 3 workers byte-equal | open |
 | R12 | loop scores from ideal sources | score in context; energy from every supply | step 5: sizing loop benches | open |
 | R13 | a listed miss fails CI; signoff never runs whole | `test:NODEID` rows, xfail(strict), signoff always runs | tests/test_conftest_xfail.py (listed failure exits 0, unlisted failure 1, listed pass 1 as stale, row naming no case fails); tests/test_pending.py (each locked cell without a folder has its pending rows; a garbled file is refused); `make test` runs every later stage and signoff whole after a failed build, variant or pytest stage | shown (step 1) |
+
+## Second review of the plan
+
+Four cases filed against the plan and the specification after the design review, read as written
+and, where a part exists, run on it. Each case that holds stands in signoff/pending under
+`brief:review2:N` until the part it names carries its rule and a test shows the rule holds.
+
+| id | case | shown by | holds | rule for the part (not built yet) | status |
+|---|---|---|---|---|---|
+| S1 | B->X of an XOR-type cell ignores the driver of its diffusion pair A/A_N, which all cells sharing that pair load at once | report "Review 2: shared driver on diffusion inputs, current through data pins", case 1 (`bash benches/study_run.sh shared_driver`, typ, extracted cpl_xor2_1): one sg13g2_inv_1 per rail shared by 16 cells adds 287 to 382 ps (+218 to +462%) to B->X; 15 to 17 ps at N = 1 | yes | characteriser (step 3): gate-pin arcs are also simulated with the diffusion pair driven by one library _1 stage shared by N cells; the added delay ships as a derate and the diffusion pins carry a fanout limit of N | open |
+| S2 | internal energy of one input event stored in each output's arc, so a power tool charges it once per switching output | reasoning on the planned definition (architecture section 4, internal power per arc); nothing simulated | yes, by reasoning | characteriser (step 3): each event's internal energy is split among the outputs that switch; a test sums, for one input event, the energies a power tool would add and compares with the simulated cell energy | open |
+| S3 | static and switching current delivered through the data pins is missing from figures measured at VDD | report above, case 3 (`bash benches/study_run.sh data_pin`, typ and slow): the inputs deliver 14.8% (typ) and 8.9% (slow) of worst-state static power and 14 to 16% of the energy of one B edge; the low data pin sinks 51% (typ) of VDD's static current | yes | static benches and characteriser (step 3): current and energy from every source, VDD and each input, less the charge already counted as pin capacitance | open |
+| S4 | the block's function test compares the routed netlist with RTL of the same wiring, so a crossed pair or a swapped G/P passes | reasoning on architecture section 7 (function); nothing simulated | yes, by reasoning | block (step 6): the routed netlist is compared with an independent behavioural model (`a + b`, plain Boolean flag and select expressions) and fails on any x after reset | open |
+
+The case 1 hand estimate (N x Q_cell / I_on of sg13g2_inv_1) reads 1.44 to 1.85 times the
+simulated added delay: close enough to show the effect, not tight enough to catch a factor of 2.
+A study finding for step 3: `OMP_NUM_THREADS=1` alone does not keep ngspice-45 to one thread; the
+study decks set `set num_threads=1` in their control blocks.
