@@ -50,45 +50,31 @@ def test_good_vector_builds(proj):
     assert sorted(f.name for f in built) == ["cpl_xor2_1.cdl", "cpl_xor2_1.gds", "cpl_xor2_1.lef"]
 
 
-def test_off_grid(proj):
-    edit(sizing(proj), "pass_w = 0.50 ", "pass_w = 0.503")
+# (edit of the vector, words of the one error line; None: the vector builds).
+# Each limit once just past it and once at it.
+VECTORS = {
+    "off_grid": ("pass_w = 0.50 ", "pass_w = 0.503", ("pass_w", "0.503", "grid")),
+    "below_rule": ("inv_wn = 0.74", "inv_wn = 0.295", ("inv_wn", "below the limit 0.3", "Cnt.a")),
+    "at_rule": ("inv_wn = 0.74", "inv_wn = 0.30", None),
+    "above_row": ("pass_w = 0.50 ", "pass_w = 0.735", ("pass_w", "above the limit 0.73")),
+    "at_row_top": ("pass_w = 0.50 ", "pass_w = 0.73 ", None),
+    "below_row": ("pass_w = 0.50 ", "pass_w = 0.345", ("pass_w", "below the limit 0.35")),
+    "at_row_bottom": ("pass_w = 0.50 ", "pass_w = 0.35 ", None),
+    "fraction_of_finger": ("inv_nf = 1 ", "inv_nf = 1.5", ("inv_nf", "whole number")),
+}
+
+
+@pytest.mark.parametrize("case", sorted(VECTORS))
+def test_vector_limits(proj, case):
+    old, new, words = VECTORS[case]
+    edit(sizing(proj), old, new)
     p, built = gen(proj, "cpl_xor2_1")
-    one_line(p, "sizing.toml", "pass_w", "0.503", "grid")
-    assert built == []
-
-
-def test_below_rule_one_step(proj):
-    edit(sizing(proj), "inv_wn = 0.74", "inv_wn = 0.295")
-    p, built = gen(proj, "cpl_xor2_1")
-    one_line(p, "sizing.toml", "inv_wn", "below the limit 0.3", "Cnt.a")
-    assert built == []
-
-
-def test_at_rule_builds(proj):
-    edit(sizing(proj), "inv_wn = 0.74", "inv_wn = 0.30")
-    p, built = gen(proj, "cpl_xor2_1")
-    assert p.returncode == 0, p.stderr
-    assert len(built) == 3
-
-
-def test_above_row_limit(proj):
-    edit(sizing(proj), "pass_w = 0.50 ", "pass_w = 0.735")
-    p, built = gen(proj, "cpl_xor2_1")
-    one_line(p, "sizing.toml", "pass_w", "above the limit 0.73")
-    assert built == []
-
-
-def test_at_row_limit_builds(proj):
-    edit(sizing(proj), "pass_w = 0.50 ", "pass_w = 0.73 ")
-    p, built = gen(proj, "cpl_xor2_1")
-    assert p.returncode == 0, p.stderr
-
-
-def test_below_row_limit(proj):
-    edit(sizing(proj), "pass_w = 0.50 ", "pass_w = 0.345")
-    p, built = gen(proj, "cpl_xor2_1")
-    one_line(p, "sizing.toml", "pass_w", "below the limit 0.35")
-    assert built == []
+    if words is None:
+        assert p.returncode == 0, p.stderr
+        assert len(built) == 3
+    else:
+        one_line(p, "sizing.toml", *words)
+        assert built == []
 
 
 def test_unknown_cell(proj):
