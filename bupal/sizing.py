@@ -9,19 +9,20 @@ from pathlib import Path
 from .errors import BupalError
 from .rules import nm
 
-LENGTHS = {  # key: (rule entries whose value is the least legal length)
-    "pass_w": ("cont_size", "act_cont_encl", "act_cont_encl"),
-    "inv_wn": ("cont_size", "act_cont_encl", "act_cont_encl"),
-    "inv_wp": ("cont_size", "act_cont_encl", "act_cont_encl"),
-    "rest_w": ("cont_size", "act_cont_encl", "act_cont_encl"),
-    "rest_l": ("gate_length",),
+# Kinds of vector entry a recipe declares (PARAMS = {key: kind}), and the
+# rule entries whose sum is the least legal value of a length.
+LEAST = {
+    "width": ("cont_size", "act_cont_encl", "act_cont_encl"),  # one contact across
+    "length": ("gate_length",),
 }
-COUNTS = {"inv_nf": 1}
-FLAGS = {"restorer"}
+KINDS = set(LEAST) | {"count", "flag"}
 
 
 def load(path, cell, rules, params):
-    """The vector of `cell` from `path`, lengths in nm; BupalError if bad."""
+    """The vector of `cell` from `path`, lengths in nm; BupalError if bad.
+
+    params: {key: kind} from the cell's recipe.
+    """
     path = Path(path)
     if not path.is_file():
         raise BupalError(f"{path}: sizing vector missing")
@@ -39,26 +40,27 @@ def load(path, cell, rules, params):
         if key not in vec:
             raise BupalError(f"{path}: entry {key} missing")
         v = vec[key]
-        if key in FLAGS:
+        kind = params[key]
+        if kind not in KINDS:
+            raise BupalError(f"{path}: entry {key} has kind {kind!r}, none of {sorted(KINDS)}")
+        if kind == "flag":
             if not isinstance(v, bool):
                 raise BupalError(f"{path}: entry {key} = {v!r} is not true or false")
             out[key] = v
-        elif key in COUNTS:
-            if not isinstance(v, int) or isinstance(v, bool) or v < COUNTS[key]:
-                raise BupalError(f"{path}: entry {key} = {v!r} is not a whole number >= {COUNTS[key]}")
+        elif kind == "count":
+            if not isinstance(v, int) or isinstance(v, bool) or v < 1:
+                raise BupalError(f"{path}: entry {key} = {v!r} is not a whole number >= 1")
             out[key] = v
-        elif key in LENGTHS:
+        else:
             if not isinstance(v, (int, float)) or isinstance(v, bool):
                 raise BupalError(f"{path}: entry {key} = {v!r} is not a length in um")
             if abs(v / 0.001 - round(v / 0.001)) > 1e-6 or nm(v) % rules.grid:
                 raise BupalError(f"{path}: entry {key} = {v} um is off the {rules.grid / 1000} um grid")
-            least = sum(getattr(rules, e) for e in LENGTHS[key])
+            least = sum(getattr(rules, e) for e in LEAST[kind])
             if nm(v) < least:
-                names = " + ".join(rules.kit(e) for e in LENGTHS[key])
+                names = " + ".join(rules.kit(e) for e in LEAST[kind])
                 raise BupalError(f"{path}: entry {key} = {v} um is below the limit {least / 1000} um ({names})")
             out[key] = nm(v)
-        else:
-            raise BupalError(f"{path}: entry {key} has no rule in bupal/sizing.py")
     extra = set(vec) - set(params)
     if extra:
         raise BupalError(f"{path}: unknown entries {sorted(extra)}")

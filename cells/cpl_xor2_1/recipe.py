@@ -9,7 +9,8 @@ GatPoly under the x column); y2 (x to the right restorer gate); VDD rail.
 """
 from bupal.blocks import check_fit, drain_offset, finish, levels, output_block, pass_strip
 
-PARAMS = ("pass_w", "inv_wn", "inv_wp", "inv_nf", "restorer", "rest_w", "rest_l")
+PARAMS = {"pass_w": "width", "inv_wn": "width", "inv_wp": "width", "inv_nf": "count",
+          "restorer": "flag", "rest_w": "width", "rest_l": "length"}
 
 
 def draw(b, s):
