@@ -190,3 +190,61 @@ def check_fit(r, L, s):
     least = L.clo + r.cont_size + r.act_cont_encl - L.s_bot
     if s["pass_w"] < least:
         raise BupalError(f"entry pass_w = {s['pass_w'] / 1000} um is below the limit {least / 1000} um (M1.e, M1.b, Cnt.c)")
+
+
+@dataclass
+class Row:
+    """Levels of a plain CMOS row in nm: diffusion bounds and tie pads."""
+    n_bot: int
+    n_top_max: int
+    p_top: int
+    p_bot_min: int
+    tie_vss: int    # contact centre of a GatPoly tie merged into VSS
+    tie_vdd: int    # contact centre of a GatPoly tie merged into VDD
+
+
+def row(r):
+    L = levels(r, 0)
+    tap_top = r.t("tap_act_height") // 2
+    c2 = r.cont_size // 2
+    # tie pads sit Cnt.e from the tap strips; their Metal1 runs into the rail
+    return Row(L.n_bot, L.n_top_max, L.p_top, L.p_bot_min,
+               tap_top + r.polycont_act_space + c2,
+               r.t("height") - tap_top - r.polycont_act_space - c2)
+
+
+def tie(b, R, x, rail):
+    """GatPoly pad at x tied to VSS or VDD by Metal1 merged into the rail."""
+    r = b.r
+    y = R.tie_vss if rail == "VSS" else R.tie_vdd
+    b.poly_contact(x, y)
+    m = r.m1_pad // 2
+    b.m1(x - m, 0 if rail == "VSS" else y, x + m, y if rail == "VSS" else r.t("height"))
+
+
+def inverter(b, R, x_s, side, wn, wp, yg):
+    """CMOS inverter [S | G | D] from x_s towards side (-1 or +1).
+
+    Its gate pad sits at the source column on the pad level yg, where the
+    source Metal1 (to the rails) leaves room. Returns the drain x.
+    """
+    r = b.r
+    p, ext = r.cont_pitch, r.cont_size // 2 + r.act_cont_encl
+    x_g, x_d = x_s + side * p // 2, x_s + side * p
+    lo, hi = min(x_s, x_d) - ext, max(x_s, x_d) + ext
+    n_top, p_bot = R.n_bot + wn, R.p_top - wp
+    b.rect("Activ", lo, R.n_bot, hi, n_top)
+    b.rect("Activ", lo, p_bot, hi, R.p_top)
+    b.poly(x_g, R.n_bot - r.poly_endcap, R.p_top + r.poly_endcap)
+    pp = r.poly_pad // 2
+    b.rect("GatPoly", min(x_g, x_s), yg - pp, max(x_g, x_s), yg + pp)  # no notch beside the pad
+    b.poly_contact(x_s, yg)
+    m = r.m1_pad // 2
+    _, n1 = b.sd(x_s, R.n_bot, n_top, m1_lo=0)
+    p0, _ = b.sd(x_s, p_bot, R.p_top, m1_hi=r.t("height"))
+    if n1 + r.m1_space > yg - m or p0 - r.m1_space < yg + m:
+        raise BupalError(f"inverter at {x_s / 1000} um: source Metal1 comes within M1.b of its gate pad")
+    d0, _ = b.sd(x_d, R.n_bot, n_top)
+    _, d1 = b.sd(x_d, p_bot, R.p_top)
+    b.vwire(x_d, d0, d1)
+    return x_d, d0, d1

@@ -1,0 +1,75 @@
+"""cpl_s2d_1: Y = A and Y_N = !A with matched edges.
+
+Left to right: Y_N inverter | transmission gate (pMOS part above-left,
+nMOS part below-right) | first inverter | Y inverter. The gate's nMOS is
+tied to VDD by its GatPoly rising past the pMOS part to a tie merged into
+the VDD rail; its pMOS is tied to VSS the same way downwards. Metal1 plan:
+pad level yg joins n2 and A to the inverter gate pads; A's two terminals
+join over the pMOS part at y_a, under the VDD tie.
+"""
+from bupal.blocks import finish, inverter, row, tie
+from bupal.errors import BupalError
+
+PARAMS = {"in_wn": "width", "in_wp": "width", "out_wn": "width", "out_wp": "width",
+          "tg_wn": "width", "tg_wp": "width"}
+
+
+def draw(b, s):
+    r = b.r
+    R = row(r)
+    p, ext = r.cont_pitch, r.cont_size // 2 + r.act_cont_encl
+    g2, m, w2 = r.gate_length // 2, r.m1_pad // 2, r.m1_width // 2
+    # A's top track clears the VDD tie's Metal1; the pMOS part stays below it.
+    y_a = R.tie_vdd - r.cont_size // 2 - r.m1_cont_endcap - r.m1_space - w2
+    tgp_top = y_a - w2 - r.m1_space - r.m1_cont_endcap + r.act_cont_encl
+    for key, top, bot in (("tg_wp", tgp_top, R.p_bot_min), ("tg_wn", R.n_top_max, R.n_bot),
+                          ("in_wp", R.p_top, R.p_bot_min), ("out_wp", R.p_top, R.p_bot_min),
+                          ("in_wn", R.n_top_max, R.n_bot), ("out_wn", R.n_top_max, R.n_bot)):
+        if s[key] > top - bot:
+            raise BupalError(f"entry {key} = {s[key] / 1000} um is above the limit {(top - bot) / 1000} um (NW.c, NW.d, M1.b)")
+    # Transmission gate, nMOS part: n2 | gate (VDD) | A.
+    xn2, xgv, xan = 0, p // 2, p
+    tgn_top = R.n_bot + s["tg_wn"]
+    b.rect("Activ", xn2 - ext, R.n_bot, xan + ext, tgn_top)
+    # pMOS part: A | gate (VSS) | n2, its gate GatPoly Gat.d from the nMOS
+    # part and its tie's Metal1 M1.b from the nMOS part's n2 column.
+    xgg = min(xn2 - ext - r.poly_act_space - g2,
+              xn2 - m - r.m1_space - m,
+              xn2 - ext - r.polycont_act_space - r.cont_size // 2)
+    xn2p, xap = xgg + p // 2, xgg - p // 2
+    tgp_bot = tgp_top - s["tg_wp"]
+    b.rect("Activ", xap - ext, tgp_bot, xn2p + ext, tgp_top)
+    if xgv - g2 - (xn2p + ext) < r.poly_act_space:
+        raise BupalError("transmission gate: nMOS tie GatPoly within Gat.d of the pMOS part")
+    b.poly(xgv, R.n_bot - r.poly_endcap, R.tie_vdd)
+    tie(b, R, xgv, "VDD")
+    b.poly(xgg, R.tie_vss, tgp_top + r.poly_endcap)
+    tie(b, R, xgg, "VSS")
+    # Pad level: midway between the highest nMOS and lowest pMOS diffusion.
+    n_hi = R.n_bot + max(s["tg_wn"], s["in_wn"], s["out_wn"])
+    p_lo = min(tgp_bot, R.p_top - s["in_wp"], R.p_top - s["out_wp"])
+    yg = (n_hi + p_lo) // 2 // r.grid * r.grid
+    # Columns of the gate: n2 joins at yg; A runs up to y_a.
+    b.sd(xn2, R.n_bot, tgn_top, m1_hi=yg + w2)
+    b.sd(xn2p, tgp_bot, tgp_top, m1_lo=yg - w2)
+    n0, _ = b.sd(xan, R.n_bot, tgn_top, m1_hi=y_a + w2)
+    ap0, _ = b.sd(xap, tgp_bot, tgp_top, m1_hi=y_a + w2)
+    if ap0 - r.m1_space < yg + w2:
+        raise BupalError(f"entry tg_wp = {s['tg_wp'] / 1000} um: the pad level comes within M1.b of A's column")
+    b.hwire(xap, xan, y_a)
+    # Inverters: Y_N to the left (gate n2), first inverter and Y to the right.
+    x_s3 = xap - ext - r.act_space - ext
+    x_yn, yn0, yn1 = inverter(b, R, x_s3, -1, s["out_wn"], s["out_wp"], yg)
+    b.hwire(x_s3, xn2, yg)
+    x_s1 = xan + ext + r.act_space + ext
+    x_n1, _, _ = inverter(b, R, x_s1, +1, s["in_wn"], s["in_wp"], yg)
+    b.hwire(xan, x_s1, yg)
+    x_s2 = x_n1 + ext + r.act_space + ext
+    x_y, y0, y1 = inverter(b, R, x_s2, +1, s["out_wn"], s["out_wp"], yg)
+    b.hwire(x_n1, x_s2, yg)
+    pins = {
+        "A": (xan - m, n0, xan + m, y_a + w2),
+        "Y": (x_y - m, y0, x_y + m, y1),
+        "Y_N": (x_yn - m, yn0, x_yn + m, yn1),
+    }
+    return finish(b, pins)
