@@ -36,3 +36,9 @@ The case 1 hand estimate (N x Q_cell / I_on of sg13g2_inv_1) reads 1.44 to 1.85 
 simulated added delay: close enough to show the effect, not tight enough to catch a factor of 2.
 A study finding for step 3: `OMP_NUM_THREADS=1` alone does not keep ngspice-45 to one thread; the
 study decks set `set num_threads=1` in their control blocks.
+
+## Recorded figures
+
+| figure | value | run |
+|---|---|---|
+| cpl_s2d_1 skew \|t(Y) - t(Y_N)\|, worse edge of A, 5 fF on each output, A a 50 ps (20-80%) ramp | 1.78 ps typ_1p20V_25C (A rising 0.05 ps, falling 1.78 ps); 2.90 ps slow_1p08V_125C (1.59 ps, 2.90 ps) | `signoff sim signoff/bupal.toml skew_s2d` at commit 3a4ab84 (the starting vector), extracted netlist; each whole `signoff run` prints it again as the stretch row s2d_skew |
