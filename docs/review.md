@@ -14,7 +14,7 @@ section 14 (order of work); "open" means the step that shows the fix has not lan
 | R7 | pin access as 168 OpenROAD runs | one design, one pin_access | step 7: pin access study and its placed-alone test | open |
 | R8 | fault builds re-run characterisation and the block | per-cell Make targets; one `fails` each | per-cell targets in the Makefile now; step 4: fa_swapped_pair and restorer_cut in the faults check | open |
 | R9 | issues too large; DRC is 85% of a loop evaluation | two-cell steps; one DRC per loop batch | step 5: sizing loop, one run_drc.py a batch | open |
-| R10 | strips fail on density and latch-up; markers misattributed | pinned DRC command; legal mini-layouts; markers by box | step 2: rule-table strips | open |
+| R10 | strips fail on density and latch-up; markers misattributed | pinned DRC command; legal mini-layouts; markers by box | tests/test_strips.py: every rule-table entry drawn as a strip inside a template frame with its taps, at the value and one 0.005 um step below, one pinned `run_drc.py --no_density --mp 1` run per sense (main and maximal rule sets), each strip judged by the markers inside its own box; tests/test_drcjudge.py: a marker just outside a box is not counted, a below-value strip with only another rule fails, a missing or garbled report and a run that cannot start fail. All 23 entries clean at the value and caught one step below (pytest run of step 2) | shown (step 2) |
 | R11 | loop dies on its own reject case; workers change the answer | three outcomes; fixed batches; rounded ranking and printing | step 5: sizing loop, 1 and 3 workers byte-equal | open |
 | R12 | loop scores from ideal sources | score in context; energy from every supply | step 5: sizing loop benches | open |
 | R13 | a listed miss fails CI; signoff never runs whole | `test:NODEID` rows, xfail(strict), signoff always runs | tests/test_conftest_xfail.py (listed failure exits 0, unlisted failure 1, listed pass 1 as stale, row naming no case fails); tests/test_pending.py (each locked cell without a folder has its pending rows; a garbled file is refused); `make test` runs every later stage and signoff whole after a failed build, variant or pytest stage | shown (step 1) |
