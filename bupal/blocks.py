@@ -57,6 +57,21 @@ def levels(r, pass_w):
                   bar_hi, y1, y2, yg, an_y, clo)
 
 
+def gate_edge(r, own_w, other_w):
+    """Contact-column centre to the edge of a gate beside it (Cnt.f); a
+    device narrower than the one sharing the column keeps Gat.d from it."""
+    e = r.cont_size // 2 + r.actcont_poly_space
+    if own_w < other_w:
+        e = max(e, r.cont_size // 2 + r.act_cont_encl + r.poly_act_space)
+    return e
+
+
+def above(key, v, lim, why):
+    """BupalError when a vector entry passes the limit that the row sets."""
+    if v > lim:
+        raise BupalError(f"entry {key} = {v / 1000} um is above the limit {lim / 1000} um ({why})")
+
+
 def pass_strip(b, L, x0, nets):
     """One nMOS diffusion: contacts at x0 + k * pitch, gates between.
 
@@ -117,11 +132,8 @@ def output_block(b, L, s, x_src, side, with_restorer):
     # Restorer pMOS: gate beside the inner source, drain beyond it. The
     # gate keeps Gat.d from the wider inverter diffusion where they step.
     rl = s["rest_l"] if with_restorer else r.gate_length
-    rw = s["rest_w"] if with_restorer else 0
-    edge = r.cont_size // 2 + r.actcont_poly_space
-    if with_restorer and rw < wp:
-        edge = max(edge, ext + r.poly_act_space)
-    g_in = x_src - side * edge                # gate edge facing x_src
+    rw = s["rest_w"] if with_restorer else wp
+    g_in = x_src - side * gate_edge(r, rw, wp)               # gate edge facing x_src
     g_out = g_in - side * rl                  # gate edge facing the drain
     rd = g_out - side * (r.actcont_poly_space + r.cont_size // 2)
     if with_restorer:
@@ -137,12 +149,9 @@ def output_block(b, L, s, x_src, side, with_restorer):
 
 def drain_offset(r, s, with_restorer):
     """Distance from an output block's inner source to its restorer drain."""
-    ext = r.cont_size // 2 + r.act_cont_encl
     rl = s["rest_l"] if with_restorer else r.gate_length
-    edge = r.cont_size // 2 + r.actcont_poly_space
-    if with_restorer and s["rest_w"] < s["inv_wp"]:
-        edge = max(edge, ext + r.poly_act_space)
-    return edge + rl + r.actcont_poly_space + r.cont_size // 2
+    rw = s["rest_w"] if with_restorer else s["inv_wp"]
+    return gate_edge(r, rw, s["inv_wp"]) + rl + r.actcont_poly_space + r.cont_size // 2
 
 
 def finish(b, pins):
@@ -184,8 +193,7 @@ def check_fit(r, L, s):
         lim = min(s["inv_wp"], L.p_top - max(line_top.values()) - r.poly_act_space)
         bounds.append(("rest_w", s["rest_w"], lim, "inv_wp, Gat.d"))
     for key, v, lim, why in bounds:
-        if v > lim:
-            raise BupalError(f"entry {key} = {v / 1000} um is above the limit {lim / 1000} um ({why})")
+        above(key, v, lim, why)
     # The strip's inner columns hold a contact above the A_N track.
     least = L.clo + r.cont_size + r.act_cont_encl - L.s_bot
     if s["pass_w"] < least:

@@ -1,6 +1,5 @@
 """Each rule-table entry names a rule that the kit's DRC deck reports."""
 import re
-from pathlib import Path
 
 import pytest
 

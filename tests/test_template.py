@@ -3,7 +3,6 @@
 Reads sg13g2_stdcell's LEF and GDS at run time (architecture section 2):
 rail width and centres, tap strips and their contacts, NWell and pSD edges.
 """
-import dataclasses
 
 import pytest
 

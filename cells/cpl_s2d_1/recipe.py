@@ -7,7 +7,7 @@ the VDD rail; its pMOS is tied to VSS the same way downwards. Metal1 plan:
 pad level yg joins n2 and A to the inverter gate pads; A's two terminals
 join over the pMOS part at y_a, under the VDD tie.
 """
-from bupal.blocks import finish, inverter, row, tie
+from bupal.blocks import above, finish, inverter, row, tie
 from bupal.errors import BupalError
 
 PARAMS = {"in_wn": "width", "in_wp": "width", "out_wn": "width", "out_wp": "width",
@@ -25,8 +25,7 @@ def draw(b, s):
     for key, top, bot in (("tg_wp", tgp_top, R.p_bot_min), ("tg_wn", R.n_top_max, R.n_bot),
                           ("in_wp", R.p_top, R.p_bot_min), ("out_wp", R.p_top, R.p_bot_min),
                           ("in_wn", R.n_top_max, R.n_bot), ("out_wn", R.n_top_max, R.n_bot)):
-        if s[key] > top - bot:
-            raise BupalError(f"entry {key} = {s[key] / 1000} um is above the limit {(top - bot) / 1000} um (NW.c, NW.d, M1.b)")
+        above(key, s[key], top - bot, "NW.c, NW.d, M1.b")
     # Transmission gate, nMOS part: n2 | gate (VDD) | A.
     xn2, xgv, xan = 0, p // 2, p
     tgn_top = R.n_bot + s["tg_wn"]

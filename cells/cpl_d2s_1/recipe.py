@@ -1,0 +1,143 @@
+"""cpl_d2s_1: Y = A from the dual-rail pair A, A_N; full swing.
+
+DCVS receiver: N1 (gate A_N) pulls q low, N2 (gate A) pulls qn low; the
+cross-coupled pMOS P1 (gate qn) and P2 (gate q) pull the other node high;
+the output inverter on qn drives Y.
+Contact columns, left to right (both rows):
+  Y | inverter gate qn | c0 VSS, VDD | N1 A_N, P1 qn | c1 q || c2 qn | N2 A, P2 q | c3 VSS, VDD
+The inverter shares c0 with N1 and P1 (stepped diffusions); inverter
+fingers grow to the left. The q/qn cross closes above the restorers: P1's
+gate on a GatPoly bar under the q column to a pad on the qn column (y1),
+P2's gate on a higher bar under the qn column to a pad on the q column (y2).
+Between the rows: the A_N pad beside c0, under the GatPoly bar (yj) that
+joins the inverter gate to P1's gate; the A pad on c3.
+"""
+import math
+
+from bupal.blocks import above, finish, gate_edge as edge, levels
+from bupal.errors import BupalError
+
+PARAMS = {"pd_w": "width", "rest_w": "width", "rest_l": "length",
+          "inv_wn": "width", "inv_wp": "width", "inv_nf": "count"}
+
+
+def draw(b, s):
+    r = b.r
+    L = levels(r, s["pd_w"])
+    h = r.t("height")
+    gl, g2 = r.gate_length, r.gate_length // 2
+    pp, mp = r.poly_pad // 2, r.m1_pad // 2
+    ext = r.cont_size // 2 + r.act_cont_encl
+    cf = r.cont_size // 2 + r.actcont_poly_space
+    cnt_e = r.cont_size // 2 + r.polycont_act_space  # poly-contact centre to Activ
+    nf, wn, wp = s["inv_nf"], s["inv_wn"], s["inv_wp"]
+    pw, rw, rl = s["pd_w"], s["rest_w"], s["rest_l"]
+    lp = max(gl, rl)
+    for key in ("inv_wn", "pd_w"):
+        above(key, s[key], L.n_top_max - L.n_bot, "NW.d, pSD.j")
+
+    # --- x places, c0 = 0 --------------------------------------------------
+    e_inv = max(edge(r, wn, pw), edge(r, wp, rw))   # inverter gate beside c0
+    e0 = max(edge(r, pw, wn), edge(r, rw, wp))      # N1/P1 gate beside c0
+    cols, gates = [0], []
+    for i in range(nf):
+        g = cols[-1] - (e_inv if i == 0 else cf) - g2
+        gates.append(g)
+        cols.append(g - g2 - cf)
+    # A_N pad: Gat.b from the inverter gate; its Metal1 keeps M1.b from c1.
+    x_an = gates[0] + g2 + r.poly_space + pp
+    c1 = max(e0 + lp + cf, x_an + 2 * mp + r.m1_space)
+    # qn pad: Gat.b from P2's gate, M1.b from the q column.
+    c2 = max(c1 + 2 * ext + r.act_space, c1 + 2 * mp + r.m1_space + r.poly_space + pp - cf)
+    x_qn = c2 + cf - r.poly_space - pp
+    c3 = c2 + cf + lp + cf
+
+    # --- nMOS row ----------------------------------------------------------
+    n_bot = L.n_bot
+    n_c0 = n_bot + max(wn, pw)
+    b.rect("Activ", cols[-1] - ext, n_bot, ext, n_bot + wn)
+    b.rect("Activ", -ext, n_bot, c1 + ext, n_bot + pw)
+    b.rect("Activ", c2 - ext, n_bot, c3 + ext, n_bot + pw)
+    _, vss0 = b.sd(0, n_bot, n_c0, m1_lo=0)
+    _, vss3 = b.sd(c3, n_bot, n_bot + pw, m1_lo=0)
+    q_lo, _ = b.sd(c1, n_bot, n_bot + pw)
+    qn_lo, _ = b.sd(c2, n_bot, n_bot + pw)
+    # A_N pad between the rows; the qn bar yj above it, the pMOS above that.
+    y_an = max(vss0 + r.m1_space + mp, n_c0 + cnt_e)
+    yj = y_an + pp + r.poly_space + g2
+    p_bot = max(L.p_bot_min, yj + g2 + r.poly_act_space, yj - g2 + r.poly_endcap)
+    above("inv_wp", wp, L.p_top - p_bot, "pSD.i, Act.b; pMOS bottom from M1.b, Cnt.e, Gat.b")
+    # A pad on c3, clear of P2's gate end.
+    y_a = max(vss3 + r.m1_space + mp, n_bot + pw + cnt_e)
+    if y_a + pp + r.poly_space > p_bot - r.poly_endcap:
+        raise BupalError(f"entry pd_w = {pw / 1000} um: the A pad comes within Gat.b of P2's gate end")
+
+    # --- pMOS row ----------------------------------------------------------
+    p_c0 = p_bot + max(wp, rw)
+    p_rest = p_bot + rw
+    y1 = p_rest + cnt_e
+    # q pad over the qn bar; Gat.b is Euclidean at the two pads' corners.
+    gap = (x_qn - pp) - (c1 + pp)
+    dy = 0 if gap >= r.poly_space else math.ceil(math.sqrt(r.poly_space ** 2 - gap ** 2) / r.grid) * r.grid
+    y2 = max(y1 + pp + r.poly_space + g2, y1 + 2 * pp + dy)
+    rail_lo = h - r.t("rail_width") // 2
+    lim = rail_lo - r.m1_space - mp - (y2 - y1) - cnt_e - p_bot
+    above("rest_w", rw, lim, "M1.b, Gat.b, Cnt.e")
+    b.rect("Activ", cols[-1] - ext, p_bot, ext, p_bot + wp)
+    b.rect("Activ", -ext, p_bot, c1 + ext, p_rest)
+    b.rect("Activ", c2 - ext, p_bot, c3 + ext, p_rest)
+    vdd0, _ = b.sd(0, p_bot, p_c0, m1_hi=h)
+    vdd3, _ = b.sd(c3, p_bot, p_rest, m1_hi=h)
+    _, q_hi = b.sd(c1, p_bot, p_rest, m1_hi=y2 + mp)
+    _, qn_hi = b.sd(c2, p_bot, p_rest, m1_hi=y1 + mp)
+    b.vwire(c1, q_lo, q_hi)
+    b.vwire(c2, qn_lo, qn_hi)
+
+    # --- output inverter -----------------------------------------------------
+    outs = []
+    for i, x in enumerate(cols[1:], start=1):
+        if i % 2:   # drain: Y from nMOS to pMOS
+            lo, _ = b.sd(x, n_bot, n_bot + wn)
+            _, hi = b.sd(x, p_bot, p_bot + wp)
+            b.vwire(x, lo, hi)
+            outs.append((x, lo, hi))
+        else:       # source: VSS below, VDD above
+            b.sd(x, n_bot, n_bot + wn, m1_lo=0)
+            b.sd(x, p_bot, p_bot + wp, m1_hi=h)
+    if len(outs) > 1:
+        b.hwire(outs[-1][0], outs[0][0], y_an)
+    for g in gates:
+        b.poly(g, n_bot - r.poly_endcap, p_bot + wp + r.poly_endcap)
+
+    # --- GatPoly -----------------------------------------------------------
+    # N1 (A_N): up to its pad beside c0; the pad spans to the gate, no notch.
+    b.rect("GatPoly", e0, n_bot - r.poly_endcap, e0 + gl, y_an)
+    b.rect("GatPoly", x_an - pp, y_an - pp, e0 + gl, y_an + pp)
+    b.poly_contact(x_an, y_an)
+    # P1 (qn): from the qn bar yj through the restorer to y1, then to the qn pad.
+    b.rect("GatPoly", e0, yj - g2, e0 + rl, y1 + g2)
+    b.rect("GatPoly", gates[-1] - g2, yj - g2, e0 + rl, yj + g2)
+    b.rect("GatPoly", e0, y1 - g2, x_qn, y1 + g2)
+    b.poly_contact(x_qn, y1)
+    b.hwire(x_qn, c2, y1)
+    # N2 (A): up to its pad on c3.
+    xg = c2 + cf
+    b.rect("GatPoly", xg, n_bot - r.poly_endcap, xg + gl, y_a)
+    b.rect("GatPoly", xg, y_a - pp, c3 + pp, y_a + pp)
+    b.poly_contact(c3, y_a)
+    # P2 (q): from its end below the restorer up to y2, then to the q pad.
+    b.rect("GatPoly", xg, p_bot - r.poly_endcap, xg + rl, y2 + g2)
+    b.rect("GatPoly", c1, y2 - g2, xg + rl, y2 + g2)
+    b.poly_contact(c1, y2)
+
+    # --- pins --------------------------------------------------------------
+    # Input pins: from the pad up to M1.b below the VDD column over it.
+    pins = {
+        "A_N": (x_an - mp, y_an - mp, x_an + mp, vdd0 - r.m1_space),
+        "A": (c3 - mp, y_a - mp, c3 + mp, vdd3 - r.m1_space),
+    }
+    for net in ("A_N", "A"):
+        b.m1(*pins[net])
+    x, lo, hi = outs[0]
+    pins["Y"] = (x - mp, lo, x + mp, hi)
+    return finish(b, pins)
