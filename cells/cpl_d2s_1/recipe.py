@@ -20,6 +20,13 @@ from bupal.errors import BupalError
 PARAMS = {"pd_w": "width", "rest_w": "width", "rest_l": "length",
           "inv_wn": "width", "inv_wp": "width", "inv_nf": "count"}
 
+# Logic of the cell (architecture section 1): one dual-rail input pair.
+LOGIC = {
+    "inputs": {"A": "A_N"},
+    "outputs": {"Y": "A"},
+    "pass_nodes": ["q", "qn"],     # the restored latch nodes
+}
+
 
 def draw(b, s):
     r = b.r

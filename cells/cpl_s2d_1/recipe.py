@@ -13,6 +13,13 @@ from bupal.errors import BupalError
 PARAMS = {"in_wn": "width", "in_wp": "width", "out_wn": "width", "out_wp": "width",
           "tg_wn": "width", "tg_wp": "width"}
 
+# Logic of the cell (architecture section 1): one single-rail input.
+LOGIC = {
+    "inputs": {"A": None},
+    "outputs": {"Y": "A", "Y_N": "!A"},
+    "pass_nodes": ["n2"],          # the transmission gate's output
+}
+
 
 def draw(b, s):
     r = b.r

@@ -12,6 +12,14 @@ from bupal.blocks import check_fit, drain_offset, finish, levels, output_block, 
 PARAMS = {"pass_w": "width", "inv_wn": "width", "inv_wp": "width", "inv_nf": "count",
           "restorer": "flag", "rest_w": "width", "rest_l": "length"}
 
+# Logic of the cell (architecture section 1), over logical inputs; each
+# logical input is a pair of pins (true rail, complement) or one pin.
+LOGIC = {
+    "inputs": {"A": "A_N", "B": "B_N"},
+    "outputs": {"X": "A ^ B", "X_N": "!(A ^ B)"},
+    "pass_nodes": ["px", "pxn"],   # nodes whose high level the static bench prints
+}
+
 
 def draw(b, s):
     r = b.r
