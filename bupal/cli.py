@@ -1,24 +1,14 @@
 """Command line: python -m bupal gen CELL [--sizing FILE] [--out DIR]."""
 import argparse
-import importlib.util
 import os
 import sys
 from pathlib import Path
 
-from . import cdl, lef, sizing, template
+from . import cdl, lef, sizing, static, template
 from .draw import Builder
 from .errors import BupalError
+from .recipes import load_recipe, names
 from .rules import ROOT, Rules
-
-
-def load_recipe(cell):
-    path = ROOT / "cells" / cell / "recipe.py"
-    if not path.is_file():
-        raise BupalError(f"{path}: unknown cell {cell} (no recipe)")
-    spec = importlib.util.spec_from_file_location(f"recipe_{cell}", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 def gen(cell, sizing_path, out):
@@ -60,9 +50,21 @@ def main(argv=None):
     g.add_argument("cell")
     g.add_argument("--sizing", help="sizing vector (default cells/CELL/sizing.toml)")
     g.add_argument("--out", default="build", help="output folder (default build)")
+    sub.add_parser("static", help="static bench of a cell, run by signoff: prints worst_na").add_argument("cell")
+    c = sub.add_parser("char", help="characterise cells at the locked corners: build/lib/bupal_CORNER.lib")
+    c.add_argument("cells", nargs="*", help="default: every cell with a folder")
+    c.add_argument("--corner", action="append", help="default: every locked corner")
+    c.add_argument("--workers", type=int, help="default: from CPU affinity and cgroup quota")
+    c.add_argument("--out", default="build", help="build folder (default build)")
     a = ap.parse_args(argv)
     try:
-        gen(a.cell, a.sizing, a.out)
+        if a.cmd == "static":
+            static.run(a.cell, load_recipe(a.cell))
+        elif a.cmd == "char":
+            from . import char
+            char.main(a.cells or names(), a.corner, a.workers, a.out)
+        else:
+            gen(a.cell, a.sizing, a.out)
     except BupalError as e:
         print(f"bupal: {e}", file=sys.stderr)
         return 2

@@ -215,7 +215,7 @@ class CellLogic:
     @classmethod
     def from_recipe(cls, cell):
         """From cells/CELL/recipe.py's LOGIC."""
-        from .cli import load_recipe   # imports the draw stack; logic alone stays pure
+        from .recipes import load_recipe
         recipe, source = load_recipe(cell), f"cells/{cell}/recipe.py LOGIC"
         if not hasattr(recipe, "LOGIC"):
             raise LogicError(f"{source}: missing")

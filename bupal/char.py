@@ -1,0 +1,448 @@
+"""Characteriser (architecture section 4): tables of delay, slew, internal
+energy, pin capacitance and leakage from ngspice runs on the netlist that
+`signoff extract` writes.
+
+Each logical input is switched as a pair (both rails together, as signoff
+does). Side states come from the cell's logic (Boolean difference over legal
+states); where one timing group has several, one screening transient at two
+grid points picks the slowest and any within 5% of it. One transient per
+(input, side state, slew row): rise and fall of the input in the same run,
+the loads as parallel copies, each copy on its own sources so that every
+current is read apart. Energy is counted from every source, VDD and the
+static inputs (project review table, S3), less leakage and the load's CV2;
+the energy of one input event is split among the outputs that switch (S2).
+"""
+import itertools
+import json
+import os
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice
+from .recipes import load_recipe
+from . import logic as lg
+from .logic import CellLogic
+from .rules import ROOT
+from .spice import CharError
+
+SLEW_NS = (0.0186, 0.08, 0.3, 0.9, 2.5)      # 20-80% input slew, spans the kit's tables
+LOAD_PF = (0.001, 0.01, 0.04, 0.12, 0.3)     # output load, spans the kit's tables
+SCREEN_MARGIN = 0.05                          # keep states within 5% of the slowest
+CAP_SLEW = 1                                  # slew index of the capacitance run
+TMAX_PS = 20.0                                # time-step cap; trtol below resolves the edges
+TRTOL = 0.5                                   # tables within 2.4% (0.6 ps) of 1 ps steps (cpl_xor2_1, typ)
+SETTLE_NS_PER_PF = 25.0                       # settle time per pF of load (8 x 3 kOhm)
+SETTLE_NS = 2.0                               # settle time with no load
+T1_NS = 0.2                                   # first input edge
+
+
+def corners(path=ROOT / "signoff" / "bupal.limits.toml"):
+    data = tomllib.loads(Path(path).read_text())
+    out = []
+    for c in data.get("corner", []):
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in c:
+                raise CharError(f"{path}: [[corner]] lacks {key}")
+        out.append({k: c[k] for k in ("name", "process", "vdd", "temp")})
+    if not out:
+        raise CharError(f"{path}: no [[corner]]")
+    return out
+
+
+def pool_size():
+    """Workers from the CPU affinity and the cgroup quota, not from nproc."""
+    n = len(os.sched_getaffinity(0))
+    try:
+        quota, period = Path("/sys/fs/cgroup/cpu.max").read_text().split()
+        if quota != "max":
+            n = min(n, max(1, int(int(quota) // int(period))))
+    except (OSError, ValueError):
+        pass
+    return max(1, n)
+
+
+def grid(recipe):
+    g = getattr(recipe, "GRID", {})
+    return tuple(g.get("slew_ns", SLEW_NS)), tuple(g.get("load_pf", LOAD_PF))
+
+
+def ramp_ns(slew):
+    """0-100% ramp of a 20-80% slew."""
+    return slew / 0.6
+
+
+def settle_ns(load):
+    return SETTLE_NS + SETTLE_NS_PER_PF * load
+
+
+# --- screening ---------------------------------------------------------------
+def choose_states(keys):
+    """Side states to tabulate: the slowest and any within 5% of it.
+
+    keys: {state key: delay}. Returns the chosen keys in their given order.
+    """
+    if not keys:
+        raise CharError("no side state to choose from")
+    for k, v in keys.items():
+        if v is None or v != v or v <= 0:
+            raise CharError(f"side state {k}: no delay to screen ({v})")
+    slowest = max(keys.values())
+    return [k for k, v in keys.items() if v >= (1 - SCREEN_MARGIN) * slowest]
+
+
+def pointwise_max(tables):
+    """The larger value at each point of equally shaped tables."""
+    return [[max(t[i][j] for t in tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
+
+
+# --- decks -------------------------------------------------------------------
+@dataclass
+class Copy:
+    """One instance of the cell: its pin waveforms and its output loads."""
+    name: str
+    pins: dict            # pin -> ("dc", v) | ("pair", t1, t2, ramp, rising_first)
+    loads: dict = field(default_factory=dict)  # output pin -> pF
+
+
+def source(name, node, spec, vdd):
+    if spec[0] == "dc":
+        return f"V{name} {node} 0 {spec[1] * vdd:.6g}"
+    _, t1, t2, ramp, up = spec
+    lo, hi = (0, vdd) if up else (vdd, 0)
+    pts = [(0, lo), (t1, lo), (t1 + ramp, hi), (t2, hi), (t2 + ramp, lo)]
+    return f"V{name} {node} 0 pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + ")"
+
+
+def deck(ports, cell, netlist, corner, copies, analysis, vectors):
+    vdd = corner["vdd"]
+    lines = [f"* bupal characteriser: {cell} at {corner['name']}"]
+    lines += spice.corner_lines(corner)
+    lines += [f".include {netlist}", f".option gmin=1e-15 abstol=1e-15 reltol=1e-4 trtol={TRTOL}"]
+    for c in copies:
+        nodes = []
+        for p in ports:
+            node = f"{c.name}_{p}".lower()
+            nodes.append(node)
+            if p == "VSS":
+                lines.append(f"V{c.name}_VSS {node} 0 0")
+            elif p == "VDD":
+                lines.append(f"V{c.name}_VDD {node} 0 {vdd}")
+            elif p in c.pins:
+                lines.append(source(f"{c.name}_{p}", node, c.pins[p], vdd))
+            elif p in c.loads and c.loads[p] > 0:
+                lines.append(f"C{c.name}_{p} {node} 0 {c.loads[p]}p")
+        lines.append(f"X{c.name} " + " ".join(nodes) + f" {cell}")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=9", analysis, "wrdata out.txt " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ports_of(netlist, cell):
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell:
+            return w[2:]
+    raise CharError(f"{netlist}: no .subckt {cell}")
+
+
+# --- the plan of one cell and corner -------------------------------------------
+class Cell:
+    """One cell at one corner: its logic, netlist ports, grid and run folders."""
+
+    def __init__(self, name, netlist, corner, folder):
+        self.name, self.netlist, self.corner = name, str(Path(netlist).resolve()), corner
+        self.folder = Path(folder)
+        self.recipe = load_recipe(name)
+        self.logic = CellLogic.from_recipe(name)
+        self.ports = ports_of(netlist, name)
+        self.slews, self.loads = grid(self.recipe)
+        self.vdd = corner["vdd"]
+        self.leak = None      # [(state, pW)] once the .op has run
+
+    def pair(self, inp):
+        """(true pin, complement pin or None) of a logical input: the true pin bears its name."""
+        return inp, self.logic.complement[inp]
+
+    def rails(self, inp):
+        return [p for p in self.pair(inp) if p]
+
+    def assignments(self, names):
+        return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+    def side_pins(self, side):
+        """Physical levels (0/1) of the static inputs of a side state."""
+        out = {}
+        for inp, v in side.items():
+            true, comp = self.pair(inp)
+            out[true] = v
+            if comp:
+                out[comp] = 1 - v
+        return out
+
+    def switching(self, inp, t1, t2, ramp):
+        true, comp = self.pair(inp)
+        pins = {true: ("pair", t1, t2, ramp, True)}
+        if comp:
+            pins[comp] = ("pair", t1, t2, ramp, False)
+        return pins
+
+    def value(self, out, inp, side, v):
+        return lg.evaluate(self.logic.outputs[out], dict(side, **{inp: v}))
+
+    def leak_w(self, side, inp):
+        """Mean leakage (W) of the two states an input event joins."""
+        if self.leak is None:
+            raise CharError(f"{self.name}: leakage not measured before energies")
+        phys = [dict(self.side_pins(side), **{p: v for p, v in self.side_pins({inp: b}).items()})
+                for b in (0, 1)]
+        vals = [pw for st, pw in self.leak if any(st == ph for ph in phys)]
+        if len(vals) != 2:
+            raise CharError(f"{self.name}: no leakage state for {side} with {inp} at 0 and 1")
+        return sum(vals) / 2 * 1e-12
+
+    # runs
+    def edge_run(self, inp, points, tag):
+        """One transient: inp rises at t1 and falls at t2. points: list of
+        (side state, slew index, load index); one copy per point and output,
+        each copy on its own sources."""
+        ramps = [ramp_ns(self.slews[si]) for _, si, _ in points]
+        window = 2 * max(ramps) + settle_ns(max(self.loads[li] for _, _, li in points))
+        t1, t2 = T1_NS, T1_NS + window
+        copies, meta = [], []
+        for k, (side, si, li) in enumerate(points):
+            ramp = ramp_ns(self.slews[si])
+            for o in self.logic.outputs:
+                pins = dict(self.switching(inp, t1, t2, ramp))
+                pins.update({p: ("dc", v) for p, v in self.side_pins(side).items()})
+                c = Copy(f"p{k}_{o}", pins, {o: self.loads[li]})
+                copies.append(c)
+                meta.append({"name": c.name, "side": side, "si": si, "li": li, "out": o, "ramp": ramp})
+        vecs = []
+        for c in copies:
+            vecs.append(f"v({c.name}_{list(c.loads)[0]})".lower())
+            vecs += [f"i(v{c.name}_{p})".lower() for p, spec in c.pins.items()
+                     if spec[0] == "dc" and spec[1] == 1]
+            vecs.append(f"i(v{c.name}_vdd)")
+        # a fast output edge can fall inside a slow input ramp: one step cap for every row
+        analysis = f"tran 1p {t2 + window + SETTLE_NS:.6g}n 0 {TMAX_PS}p"
+        return {"kind": "edge", "cell": self.name, "inp": inp, "copies": meta,
+                "t1": t1, "t2": t2, "window": window,
+                "deck": deck(self.ports, self.name, self.netlist, self.corner, copies, analysis, vecs),
+                "folder": str(self.folder / tag)}
+
+    def cap_run(self, inp):
+        """All legal side states as copies, lightest load, one slew."""
+        ramp = ramp_ns(self.slews[min(CAP_SLEW, len(self.slews) - 1)])
+        window = 2 * ramp + settle_ns(self.loads[0])
+        t1, t2 = T1_NS, T1_NS + window
+        others = [i for i in self.logic.inputs if i != inp]
+        copies, sides = [], []
+        for k, side in enumerate(self.assignments(others)):
+            pins = dict(self.switching(inp, t1, t2, ramp))
+            pins.update({p: ("dc", v) for p, v in self.side_pins(side).items()})
+            copies.append(Copy(f"k{k}", pins, {o: self.loads[0] for o in self.logic.outputs}))
+            sides.append(side)
+        vecs = [f"i(v{c.name}_{p})".lower() for c in copies for p in self.rails(inp)]
+        analysis = f"tran 1p {t2 + window + SETTLE_NS:.6g}n 0 {TMAX_PS}p"
+        return {"kind": "cap", "cell": self.name, "inp": inp, "sides": sides, "t1": t1, "t2": t2,
+                "window": window, "deck": deck(self.ports, self.name, self.netlist, self.corner,
+                                               copies, analysis, vecs),
+                "folder": str(self.folder / f"cap_{inp}")}
+
+    def leak_run(self):
+        states = self.logic.states()
+        copies = [Copy(f"s{k}", {p: ("dc", v) for p, v in st.items()}) for k, st in enumerate(states)]
+        vecs = [f"i(v{c.name}_{p})".lower() for c in copies for p in list(c.pins) + ["vdd"]]
+        return {"kind": "leak", "cell": self.name, "states": states,
+                "deck": deck(self.ports, self.name, self.netlist, self.corner, copies, "op", vecs),
+                "folder": str(self.folder / "leak")}
+
+
+# --- measurement ---------------------------------------------------------------
+def delivered(cols, name):
+    """Current delivered by a source into the circuit (ngspice's i(V) is the reverse)."""
+    return [-x for x in spice.vector(cols, f"i(v{name})".lower())]
+
+
+def at_index(t, x):
+    for i, ti in enumerate(t):
+        if ti >= x:
+            return i
+    return len(t) - 1
+
+
+def measure_edges(run, cols, cell):
+    """{(side key, slew i, load j, output, input edge): (delay ns, slew ns, energy pJ)}.
+
+    Delay from the input at 50% (an ideal ramp: t0 + ramp / 2) to the output
+    at 50%; slew 20-80%; energy from every source that delivers it, less
+    leakage and the load's CV2 where it charges the load, split among the
+    outputs that switch.
+    """
+    t = [x * 1e9 for x in spice.vector(cols, "time")]
+    vdd, inp = cell.vdd, run["inp"]
+    result = {}
+    for m in run["copies"]:
+        side, o, load = m["side"], m["out"], cell.loads[m["li"]]
+        switched = {e: [q for q in cell.logic.outputs
+                        if cell.value(q, inp, side, 0) != cell.value(q, inp, side, 1)] for e in (+1, -1)}
+        vout = spice.vector(cols, f"v({m['name']}_{o})".lower())
+        for edge, t0 in ((+1, run["t1"]), (-1, run["t2"])):
+            if o not in switched[edge]:
+                continue
+            after = cell.value(o, inp, side, 1 if edge > 0 else 0)
+            oe = +1 if after else -1
+            t_in = t0 + m["ramp"] / 2
+            t_out = spice.cross(t, vout, vdd / 2, oe, t0)
+            s20 = spice.cross(t, vout, (0.2 if oe > 0 else 0.8) * vdd, oe, t0)
+            s80 = spice.cross(t, vout, (0.8 if oe > 0 else 0.2) * vdd, oe, t0)
+            end = t0 + run["window"]
+            if abs(vout[at_index(t, end)] - after * vdd) > 0.1 * vdd:
+                raise CharError(f"{run['folder']}: {m['name']} did not settle within {run['window']:.3g} ns")
+            highs = ["vdd"] + [p for p, v in cell.side_pins(side).items() if v == 1]
+            e = sum(vdd * spice.integrate(t, delivered(cols, f"{m['name']}_{p}"), t0, end) * 1e-9
+                    for p in highs)
+            e -= cell.leak_w(side, inp) * (end - t0) * 1e-9
+            if oe > 0:
+                e -= load * 1e-12 * vdd * vdd
+            key = (side_key(side), m["si"], m["li"], o, edge)
+            result[key] = (t_out - t_in, s80 - s20, e / len(switched[edge]) * 1e12)
+    return result
+
+
+def side_key(side):
+    return json.dumps(side, sort_keys=True)
+
+
+def measure_cap(run, cols, cell):
+    """{pin: (rise pF, fall pF)}: charge over swing, worst side state."""
+    t = [x * 1e9 for x in spice.vector(cols, "time")]
+    true = run["inp"]
+    out = {}
+    for k, _ in enumerate(run["sides"]):
+        for p in cell.rails(run["inp"]):
+            i = delivered(cols, f"k{k}_{p}")
+            up, dn = (run["t1"], run["t2"]) if p == true else (run["t2"], run["t1"])
+            rise = spice.integrate(t, i, up, up + run["window"]) * 1e-9 / cell.vdd * 1e12
+            fall = -spice.integrate(t, i, dn, dn + run["window"]) * 1e-9 / cell.vdd * 1e12
+            if rise <= 0 or fall <= 0:
+                raise CharError(f"{run['folder']}: pin {p} draws no charge ({rise:.3g}, {fall:.3g} pF)")
+            r0, f0 = out.get(p, (0.0, 0.0))
+            out[p] = (max(r0, rise), max(f0, fall))
+    return out
+
+
+def measure_leak(run, cols, cell):
+    """[(state, pW)]: power delivered by every source, VDD and the inputs."""
+    out = []
+    for k, st in enumerate(run["states"]):
+        p = cell.vdd * delivered(cols, f"s{k}_vdd")[0]
+        p += sum(v * cell.vdd * delivered(cols, f"s{k}_{pin}")[0] for pin, v in st.items())
+        out.append((st, p * 1e12))
+    return out
+
+
+def run_all(jobs, workers):
+    """Run decks side by side; results in job order (the worker count changes wall time only)."""
+    if workers == 1:
+        return [spice.run(j["deck"], j["folder"]) for j in jobs]
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        return list(ex.map(_run, jobs))
+
+
+def _run(job):
+    return spice.run(job["deck"], job["folder"])
+
+
+# --- one corner -------------------------------------------------------------------
+def characterise(names, corner, build=ROOT / "build", workers=None):
+    """Measure every cell of `names` at `corner`; return {cell: data} for liberty.py."""
+    workers = workers or pool_size()
+    folder = Path(build) / "char" / corner["name"]
+    cells = {n: Cell(n, Path(build) / "extracted" / f"{n}.spice", corner, folder / n) for n in names}
+    # leakage and pin capacitance first: energies subtract leakage
+    jobs = [c.leak_run() for c in cells.values()]
+    jobs += [c.cap_run(i) for c in cells.values() for i in c.logic.inputs]
+    data = {n: {"leakage": None, "caps": {}, "arcs": {}} for n in names}
+    for job, cols in zip(jobs, run_all(jobs, workers)):
+        c = cells[job["cell"]]
+        if job["kind"] == "leak":
+            c.leak = measure_leak(job, cols, c)
+            data[c.name]["leakage"] = c.leak
+        else:
+            data[c.name]["caps"].update(measure_cap(job, cols, c))
+    # screening: groups (input, output, sense) with several side states
+    plan = {n: {} for n in names}     # cell -> {(inp, out, sense): [side states]}
+    for c in cells.values():
+        for inp in c.logic.inputs:
+            for o in c.logic.outputs:
+                for side, sense in c.logic.sensitising(inp, o):
+                    plan[c.name].setdefault((inp, o, sense), []).append(side)
+    screen = []
+    for c in cells.values():
+        for inp in c.logic.inputs:
+            sides = {side_key(s): s for (i, o, sense), ss in plan[c.name].items()
+                     if i == inp and len(ss) > 1 for s in ss}
+            if sides:
+                first, last = (0, 0), (len(c.slews) - 1, len(c.loads) - 1)
+                points = [(s, si, li) for s in sides.values() for si, li in (first, last)]
+                screen.append(c.edge_run(inp, points, f"screen_{inp}"))
+    scr = {}
+    for job, cols in zip(screen, run_all(screen, workers)):
+        for (sk, si, li, o, edge), (d, _, _) in measure_edges(job, cols, cells[job["cell"]]).items():
+            scr.setdefault((job["cell"], job["inp"], sk, o), []).append(d)
+    chosen = {n: {} for n in names}
+    for c in cells.values():
+        for (inp, o, sense), sides in plan[c.name].items():
+            if len(sides) == 1:
+                chosen[c.name][(inp, o, sense)] = sides
+                continue
+            keys = {side_key(s): max(scr[(c.name, inp, side_key(s), o)]) for s in sides}
+            chosen[c.name][(inp, o, sense)] = [json.loads(k) for k in choose_states(keys)]
+    # tables: one transient per (input, chosen side state, slew row), loads as copies
+    runs = {}
+    for c in cells.values():
+        for (inp, o, sense), sides in chosen[c.name].items():
+            for side in sides:
+                for si in range(len(c.slews)):
+                    key = (c.name, inp, side_key(side), si)
+                    if key not in runs:
+                        points = [(side, si, li) for li in range(len(c.loads))]
+                        runs[key] = c.edge_run(inp, points, f"row_{inp}_{len(runs)}")
+    jobs = list(runs.values())
+    meas = {}
+    for job, cols in zip(jobs, run_all(jobs, workers)):
+        for key, v in measure_edges(job, cols, cells[job["cell"]]).items():
+            meas[(job["cell"], job["inp"]) + key] = v
+    for c in cells.values():
+        for (inp, o, sense), sides in chosen[c.name].items():
+            # the output rises on the input's rising edge when positive
+            rise_edge = +1 if sense == "positive" else -1
+            tabs = {}
+            for what, k in (("delay", 0), ("slew", 1), ("energy", 2)):
+                for oe, edge in (("rise", rise_edge), ("fall", -rise_edge)):
+                    per_state = [[[meas[(c.name, inp, side_key(s), si, li, o, edge)][k]
+                                   for li in range(len(c.loads))] for si in range(len(c.slews))]
+                                 for s in sides]
+                    tabs[f"{what}_{oe}"] = pointwise_max(per_state)
+            data[c.name]["arcs"][f"{inp}>{o}>{sense}"] = {
+                "input": inp, "output": o, "sense": sense, "sides": sides, "tables": tabs}
+    for c in cells.values():
+        data[c.name]["slews"], data[c.name]["loads"] = list(c.slews), list(c.loads)
+    return data
+
+
+def main(names, corner_names, workers, build):
+    """Characterise `names` at each corner and write build/lib/bupal_CORNER.lib."""
+    from . import liberty
+    chosen = [c for c in corners() if not corner_names or c["name"] in corner_names]
+    unknown = set(corner_names or ()) - {c["name"] for c in chosen}
+    if unknown:
+        raise CharError(f"no locked corner named {sorted(unknown)[0]}")
+    for corner in chosen:
+        data = characterise(names, corner, build, workers)
+        (Path(build) / "char" / corner["name"] / "figures.json").write_text(json.dumps(data, indent=1))
+        liberty.write(Path(build) / "lib" / f"bupal_{corner['name']}.lib", corner, data, Path(build) / "lef")

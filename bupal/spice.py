@@ -1,0 +1,125 @@
+"""ngspice runs of the characteriser: one deck, one process, one thread, one
+run folder; waveforms read back with wrdata and measured here.
+
+A run that cannot be read, a measure that never crosses and a missing
+vector each raise CharError with one line: never a zero.
+"""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import BupalError
+
+
+class CharError(BupalError):
+    """A simulation or measurement that gives no figure."""
+
+
+def kit_spiceinit():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise CharError(f"{path}: kit .spiceinit missing")
+    return path
+
+
+def corner_lines(corner):
+    """Model section, temperature and supply of a corner (locked [[corner]])."""
+    return [f".lib cornerMOSlv.lib mos_{corner['process']}",
+            f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}"]
+
+
+def run(deck, folder, timeout=900):
+    """Run `deck` (text) in `folder`; return {vector name: [values]} from out.txt.
+
+    The kit's .spiceinit sits beside the deck with PDK=ihp-sg13g2 set, since
+    the machine's environment names another kit.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, timeout=timeout,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise CharError("ngspice: not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{folder}: ngspice gave no end within {timeout} s") from None
+    (folder / "ngspice.log").write_text(p.stdout)
+    if p.returncode != 0:
+        last = [l for l in p.stdout.splitlines() if l.strip()][-1:] or ["(no output)"]
+        raise CharError(f"{folder}: ngspice exited {p.returncode}: {last[0]}")
+    for bad in ("Error", "error:", "singular matrix", "Timestep too small"):
+        if bad in p.stdout:
+            line = next(l for l in p.stdout.splitlines() if bad in l)
+            raise CharError(f"{folder}: ngspice: {line.strip()}")
+    return read_wrdata(folder / "out.txt")
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no waveform file")
+    lines = path.read_text().split("\n")
+    head = lines[0].split()
+    if not head:
+        raise CharError(f"{path}: empty waveform file")
+    cols = {h: [] for h in head}
+    for n, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(head):
+            raise CharError(f"{path}:{n}: {len(words)} values, header has {len(head)}")
+        try:
+            for h, w in zip(head, words):
+                cols[h].append(float(w))
+        except ValueError:
+            raise CharError(f"{path}:{n}: not a number: {line.strip()[:60]}") from None
+    if not cols[head[0]]:
+        raise CharError(f"{path}: no values under the header")
+    return cols
+
+
+def vector(cols, name):
+    key = name.lower()
+    for k, v in cols.items():
+        if k.lower() == key:
+            return v
+    raise CharError(f"vector {name} missing from the waveform file")
+
+
+def cross(t, v, level, edge, after=0.0):
+    """First time after `after` where v crosses `level` rising (+1) or falling (-1)."""
+    for i in range(1, len(t)):
+        if t[i] <= after:
+            continue
+        a, b = v[i - 1], v[i]
+        if (edge > 0 and a < level <= b) or (edge < 0 and a > level >= b):
+            return t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
+    raise CharError(f"signal never crosses {level:.4g} V {'rising' if edge > 0 else 'falling'} after {after:.4g} s")
+
+
+def integrate(t, y, t0, t1):
+    """Trapezoid integral of y over [t0, t1] (t0, t1 inside the time axis)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise CharError(f"integration window {t0:.4g}..{t1:.4g} outside the run {t[0]:.4g}..{t[-1]:.4g}")
+
+    def at(x):
+        for i in range(1, len(t)):
+            if t[i] >= x:
+                return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+        return y[-1]
+    total, prev_t, prev_y = 0.0, t0, at(t0)
+    for ti, yi in zip(t, y):
+        if t0 < ti < t1:
+            total += (ti - prev_t) * (yi + prev_y) / 2
+            prev_t, prev_y = ti, yi
+    return total + (t1 - prev_t) * (at(t1) + prev_y) / 2

@@ -1,0 +1,218 @@
+"""Static bench of one cell, run by signoff as a command bench (Bupal architecture, section 10;
+review table, row S3): one .op over one copy of the cell per legal input state, every pin on its
+own ideal source; prints worst_na, worst_vdd_na and NODE_high_v as `name = value` lines.
+
+worst_na counts the current delivered by every source at VDD (the VDD pin and each input held
+at VDD), so VDD x worst_na is the state's static power; the 0 V sources (VSS and each input held
+at 0) must take the same current within ngspice's tolerance, else the run fails.
+"""
+import itertools
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .errors import BupalError
+
+# ngspice's default reltol (the header sets none); the KCL check allows it on the larger sum
+RELTOL = 1e-3
+# A and S: pA figures need both below the defaults (1 pA, 1 pS), as the review 2 study deck set
+ABSTOL = 1e-15
+GMIN = 1e-15
+TIMEOUT_S = 600
+SUPPLIES = ("VDD", "VSS")
+# lines of an ngspice log that void its figures
+NG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                      r"no such command|Unable to open input file|is not a valid .* line, ignored|"
+                      r"^Undefined parameter|^Too (few|many) parameters for subcircuit|Transient op finished")
+ECHO = re.compile(r"^static (s\d+) ([iv]) (\S+) (.*)$")
+
+
+def legal_states(logic):
+    """[(label, {pin: 0 or 1})]: every assignment of the logical inputs, each pair's complement
+    pin at the inverse. Stands in for bupal.logic's legal states until that module is in."""
+    names = list(logic["inputs"])
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        pins = {}
+        for name, bit in zip(names, bits):
+            pins[name] = bit
+            if logic["inputs"][name]:
+                pins[logic["inputs"][name]] = 1 - bit
+        states.append((" ".join(f"{n}={b}" for n, b in zip(names, bits)), pins))
+    return states
+
+
+def subckt_ports(text, cell, where):
+    """Port names of `.subckt cell` in a netlist text, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not m:
+        raise BupalError(f"{where}: no .subckt {cell}")
+    return [p for p in m[1].split() if "=" not in p]
+
+
+def pin_levels(ports, logic, pins, where):
+    """{port: 'vdd' or 0 or None (open)} for one state; every port must be known to LOGIC."""
+    outs = {o.upper() for o in logic["outputs"]}
+    up = {k.upper(): v for k, v in pins.items()}
+    levels = {}
+    for p in ports:
+        if p.upper() == "VDD":
+            levels[p] = "vdd"
+        elif p.upper() == "VSS":
+            levels[p] = 0
+        elif p.upper() in up:
+            levels[p] = "vdd" if up[p.upper()] else 0
+        elif p.upper() in outs:
+            levels[p] = None
+        else:
+            raise BupalError(f"{where}: port {p} is no input, complement, output or supply of LOGIC")
+    if missing := ({k.upper() for k in pins} | set(SUPPLIES)) - {p.upper() for p in ports}:
+        raise BupalError(f"{where}: ports lack {', '.join(sorted(missing))}")
+    return levels
+
+
+def deck(cell, ports, states, nodes, vdd, header, netlist):
+    """ngspice deck text: one copy a state (instance xsK), every pin on its own source vsK_PIN."""
+    out = [f"* static bench of {cell}: one copy a legal state, every pin on its own ideal source",
+           f'.include "{header}"', f'.include "{netlist}"',
+           "* pA leakage: gmin and abstol below the figures read (defaults 1 pS and 1 pA)",
+           f".option gmin={GMIN:g} abstol={ABSTOL:g}"]
+    ctl = [".control",
+           "* ngspice-45 sets its own OpenMP thread count unless num_threads is set",
+           "set num_threads=1", "op"]
+    for k, (label, levels) in enumerate(states):
+        s = f"s{k}"
+        out.append(f"* {s}: {label}")
+        for p in ports:
+            node = f"{s}_{p.lower()}"
+            if levels[p] is not None:
+                out.append(f"v{s}_{p.lower()} {node} 0 {vdd if levels[p] == 'vdd' else 0}")
+                ctl += [f"let {s}_i_{p.lower()} = i(v{s}_{p.lower()})",
+                        f'echo "static {s} i {p.lower()} $&{s}_i_{p.lower()}"']
+        out.append(f"x{s} " + " ".join(f"{s}_{p.lower()}" for p in ports) + f" {cell}")
+        for n in nodes:
+            ctl += [f"let {s}_v_{n.lower()} = v(x{s}.{n.lower()})",
+                    f'echo "static {s} v {n.lower()} $&{s}_v_{n.lower()}"']
+    return "\n".join(out + ctl + [".endc", ".end", ""])
+
+
+def read_log(text, keys, where):
+    """{(state, 'i' or 'v', name): value} for exactly the keys asked; one line per failure."""
+    if bad := [l.strip() for l in text.splitlines() if NG_ERROR.search(l)]:
+        raise BupalError(f"{where}: ngspice: {bad[0][:160]}")
+    found = {}
+    for line in text.splitlines():
+        if m := ECHO.match(line.strip()):
+            key = (m[1], m[2], m[3])
+            try:
+                value = float(m[4])
+            except ValueError:
+                value = math.nan
+            if key in found:
+                raise BupalError(f"{where}: {' '.join(key)} printed twice")
+            found[key] = value
+    for key in keys:
+        if key not in found:
+            raise BupalError(f"{where}: {' '.join(key)} missing")
+        if not math.isfinite(found[key]):
+            raise BupalError(f"{where}: {' '.join(key)} is not a number")
+    return {k: found[k] for k in keys}
+
+
+def worst(values):
+    """Index of the largest value, the first of equals; a value that is no finite number fails."""
+    values = list(values)
+    if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise BupalError(f"worst of {values}: a figure is missing or not a number")
+    return max(range(len(values)), key=lambda i: (values[i], -i))
+
+
+def high_level(levels, vdd):
+    """Lowest level over the states where the node is high, or None if it is never high.
+
+    High: at least half the node's highest level, so an unrestored VDD - Vth high (a restorer-off
+    point) is scored, not read as low; never high: that highest level under 10% of VDD.
+    """
+    top = max(levels)
+    if top < 0.1 * vdd:
+        return None
+    return min(v for v in levels if v >= top / 2)
+
+
+def measure(cell, logic, run_dir, header, netlist, vdd):
+    """Write static.sp in run_dir, run it, check it; returns (figures {name: value}, per-state rows)."""
+    run_dir, netlist = Path(run_dir), Path(netlist)
+    where = f"static {cell}"
+    if not netlist.is_file():
+        raise BupalError(f"{netlist}: netlist missing")
+    if not Path(header).is_file():
+        raise BupalError(f"{header}: header missing")
+    ports = subckt_ports(netlist.read_text(), cell, netlist)
+    nodes = list(logic["pass_nodes"])
+    states = [(label, pin_levels(ports, logic, pins, f"{netlist}: {cell}")) for label, pins in legal_states(logic)]
+    deck_path, log_path = run_dir / "static.sp", run_dir / "static.log"
+    deck_path.write_text(deck(cell, ports, states, nodes, vdd, Path(header).resolve(), netlist.resolve()))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(log_path, "w") as log:
+            p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=env, stdout=log,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise BupalError(f"{where}: ngspice not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BupalError(f"{where}: ngspice gave no end within {TIMEOUT_S} s; see {log_path}") from None
+    if p.returncode != 0:
+        raise BupalError(f"{where}: ngspice exited {p.returncode}; see {log_path}")
+    keys = [(f"s{k}", "i", p.lower()) for k, (_, lv) in enumerate(states) for p in ports if lv[p] is not None]
+    keys += [(f"s{k}", "v", n.lower()) for k in range(len(states)) for n in nodes]
+    got = read_log(log_path.read_text(errors="replace"), keys, f"{where}: {log_path}")
+    rows = []
+    for k, (label, levels) in enumerate(states):
+        s = f"s{k}"
+        # ngspice's i(V) flows into the + node, through the source, to 0
+        high = sum(-got[(s, "i", p.lower())] for p in ports if levels[p] == "vdd")
+        low = sum(got[(s, "i", p.lower())] for p in ports if levels[p] == 0)
+        n_src = sum(levels[p] is not None for p in ports)
+        if abs(high - low) > RELTOL * max(abs(high), abs(low)) + n_src * ABSTOL:
+            raise BupalError(f"{where}: {label}: sources at VDD deliver {high * 1e12:.4g} pA, "
+                             f"0 V sources take {low * 1e12:.4g} pA; KCL does not close")
+        vdd_only = -got[(s, "i", next(p for p in ports if p.upper() == "VDD").lower())]
+        rows.append({"state": label, "all_na": high * 1e9, "vdd_na": vdd_only * 1e9, "low_na": low * 1e9,
+                     **{n: got[(s, "v", n.lower())] for n in nodes}})
+    w = worst([r["all_na"] for r in rows])
+    figures = {"worst_na": rows[w]["all_na"],
+               "worst_vdd_na": rows[worst([r["vdd_na"] for r in rows])]["vdd_na"]}
+    for n in nodes:
+        h = high_level([r[n] for r in rows], vdd)
+        if h is None:
+            raise BupalError(f"{where}: pass node {n} is never high (at most {max(r[n] for r in rows):.4g} V)")
+        figures[f"{n.lower()}_high_v"] = h
+    return figures, rows
+
+
+def run(cell, recipe):
+    """The command bench: reads signoff's SIGNOFF_* settings, prints the figures on stdout."""
+    logic = getattr(recipe, "LOGIC", None)
+    if not isinstance(logic, dict) or not {"inputs", "outputs", "pass_nodes"} <= logic.keys():
+        raise BupalError(f"cells/{cell}/recipe.py: LOGIC with inputs, outputs and pass_nodes missing")
+    need = {}
+    for name in ("DIR", "HEADER", "NETLIST", "VDD"):
+        if not os.environ.get(f"SIGNOFF_{name}"):
+            raise BupalError(f"static {cell}: SIGNOFF_{name} is not set (signoff runs this as a command bench)")
+        need[name] = os.environ[f"SIGNOFF_{name}"]
+    try:
+        vdd = float(need["VDD"])
+    except ValueError:
+        raise BupalError(f"static {cell}: SIGNOFF_VDD={need['VDD']} is not a number") from None
+    figures, rows = measure(cell, logic, need["DIR"], need["HEADER"], need["NETLIST"], vdd)
+    # per-state table beside the log; stdout holds only the figures, since signoff reads every `x = y` there
+    nodes = list(logic["pass_nodes"])
+    table = ["state | all sources nA | VDD alone nA | into 0 V nA | " + " | ".join(f"{n} V" for n in nodes)]
+    table += [f"{r['state']} | {r['all_na']:.6g} | {r['vdd_na']:.6g} | {r['low_na']:.6g} | "
+              + " | ".join(f"{r[n]:.6g}" for n in nodes) for r in rows]
+    (Path(need["DIR"]) / "static_states.txt").write_text("\n".join(table) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
