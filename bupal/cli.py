@@ -56,6 +56,9 @@ def main(argv=None):
     c.add_argument("--corner", action="append", help="default: every locked corner")
     c.add_argument("--workers", type=int, help="default: from CPU affinity and cgroup quota")
     c.add_argument("--out", default="build", help="build folder (default build)")
+    v = sub.add_parser("views", help="Verilog views with specify delays from the typical Liberty: build/verilog/CELL.v")
+    v.add_argument("cells", nargs="*", help="default: every cell with a folder")
+    v.add_argument("--out", default="build", help="build folder (default build)")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "static":
@@ -63,6 +66,9 @@ def main(argv=None):
         elif a.cmd == "char":
             from . import char
             char.main(a.cells or names(), a.corner, a.workers, a.out)
+        elif a.cmd == "views":
+            from . import verilog
+            verilog.main(a.cells or names(), a.out)
         else:
             gen(a.cell, a.sizing, a.out)
     except BupalError as e:

@@ -11,10 +11,26 @@ that abut sg13g2_stdcell, for a DSP datapath that needs faster adders than the k
 Tools on PATH: KLayout, Magic, Netgen, ngspice, and the sign-off command `signoff`; the IHP SG13G2
 kit under `$PDK_ROOT`.
 
+## Cells
+
+| cell | pins | function | drawn |
+|---|---|---|---|
+| cpl_xor2_1 | A A_N B B_N -> X X_N | X = A ^ B | yes |
+| cpl_s2d_1 | A -> Y Y_N | Y = A, Y_N = !A, edges matched | yes |
+| cpl_d2s_1 | A A_N -> Y | Y = A | yes |
+
+The other cells of the locked list are not drawn yet; signoff/pending lists what each lacks.
+Dual-rail inputs must stay legal (A != A_N); the Verilog models give x otherwise.
+
 ## Use
 
-    make          # builds the library: build/gds, build/cdl, build/lef for every cell with a folder
-    make test     # build, variant, pytest, then `signoff run signoff/bupal.toml`, always whole
+    make          # builds the library: build/gds, build/cdl, build/lef, the extracted netlists,
+                  # build/lib (Liberty at typ_1p20V_25C and slow_1p08V_125C), build/verilog
+    make test     # build, characterise, views, variant, pytest, then `signoff run
+                  # signoff/bupal.toml`, always whole
+    make views    # copies the built LEF, Liberty and Verilog into views/, to be committed
+
+Committed views: views/lef, views/lib, views/verilog (generated: rebuild, do not edit).
 
 Only signoff's last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is listed
 in `signoff/pending`.
