@@ -14,6 +14,8 @@ the energy of one input event is split among the outputs that switch (S2).
 """
 import itertools
 import json
+import math
+import shutil
 import os
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -86,7 +88,7 @@ def choose_states(keys):
     if not keys:
         raise CharError("no side state to choose from")
     for k, v in keys.items():
-        if v is None or v != v or v <= 0:
+        if v is None or not math.isfinite(v) or v <= 0:
             raise CharError(f"side state {k}: no delay to screen ({v})")
     slowest = max(keys.values())
     return [k for k, v in keys.items() if v >= (1 - SCREEN_MARGIN) * slowest]
@@ -94,6 +96,9 @@ def choose_states(keys):
 
 def pointwise_max(tables):
     """The larger value at each point of equally shaped tables."""
+    shapes = {(len(t), tuple(len(r) for r in t)) for t in tables}
+    if len(shapes) != 1:
+        raise CharError(f"tables of unequal shape: {sorted(shapes)}")
     return [[max(t[i][j] for t in tables) for j in range(len(tables[0][0]))]
             for i in range(len(tables[0]))]
 
@@ -362,6 +367,8 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
     """Measure every cell of `names` at `corner`; return {cell: data} for liberty.py."""
     workers = workers or pool_size()
     folder = Path(build) / "char" / corner["name"]
+    if folder.exists():
+        shutil.rmtree(folder)  # no run folder of an earlier run stays beside these
     cells = {n: Cell(n, Path(build) / "extracted" / f"{n}.spice", corner, folder / n) for n in names}
     # leakage and pin capacitance first: energies subtract leakage
     jobs = [c.leak_run() for c in cells.values()]
@@ -411,7 +418,7 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
                     key = (c.name, inp, side_key(side), si)
                     if key not in runs:
                         points = [(side, si, li) for li in range(len(c.loads))]
-                        runs[key] = c.edge_run(inp, points, f"row_{inp}_{len(runs)}")
+                        runs[key] = c.edge_run(inp, points, f"row_{inp}_{sum(k[0] == c.name for k in runs)}")
     jobs = list(runs.values())
     meas = {}
     for job, cols in zip(jobs, run_all(jobs, workers)):
@@ -444,5 +451,8 @@ def main(names, corner_names, workers, build):
         raise CharError(f"no locked corner named {sorted(unknown)[0]}")
     for corner in chosen:
         data = characterise(names, corner, build, workers)
-        (Path(build) / "char" / corner["name"] / "figures.json").write_text(json.dumps(data, indent=1))
+        out = Path(build) / "char" / corner["name"] / "figures.json"
+        tmp = out.with_name(".tmp.figures.json")
+        tmp.write_text(json.dumps(data, indent=1))
+        tmp.replace(out)
         liberty.write(Path(build) / "lib" / f"bupal_{corner['name']}.lib", corner, data, Path(build) / "lef")

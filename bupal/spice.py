@@ -4,12 +4,20 @@ run folder; waveforms read back with wrdata and measured here.
 A run that cannot be read, a measure that never crosses and a missing
 vector each raise CharError with one line: never a zero.
 """
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from .errors import BupalError
+
+
+# ngspice lines that void a run although it may exit 0 (a dropped element line, a stop)
+NG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                      r"singular matrix|no such command|Unable to open input file|is not a valid .* line, ignored|"
+                      r"^Undefined parameter|^Too (few|many) parameters for subcircuit")
 
 
 class CharError(BupalError):
@@ -55,10 +63,9 @@ def run(deck, folder, timeout=900):
     if p.returncode != 0:
         last = [l for l in p.stdout.splitlines() if l.strip()][-1:] or ["(no output)"]
         raise CharError(f"{folder}: ngspice exited {p.returncode}: {last[0]}")
-    for bad in ("Error", "error:", "singular matrix", "Timestep too small"):
-        if bad in p.stdout:
-            line = next(l for l in p.stdout.splitlines() if bad in l)
-            raise CharError(f"{folder}: ngspice: {line.strip()}")
+    bad = [line.strip() for line in p.stdout.splitlines() if NG_ERROR.search(line)]
+    if bad:
+        raise CharError(f"{folder}: ngspice: {bad[0][:160]}")
     return read_wrdata(folder / "out.txt")
 
 
@@ -71,6 +78,9 @@ def read_wrdata(path):
     head = lines[0].split()
     if not head:
         raise CharError(f"{path}: empty waveform file")
+    twice = sorted({h for h in head if head.count(h) > 1})
+    if twice:
+        raise CharError(f"{path}: vector {twice[0]} named twice in the header")
     cols = {h: [] for h in head}
     for n, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -79,10 +89,13 @@ def read_wrdata(path):
         if len(words) != len(head):
             raise CharError(f"{path}:{n}: {len(words)} values, header has {len(head)}")
         try:
-            for h, w in zip(head, words):
-                cols[h].append(float(w))
+            values = [float(w) for w in words]
         except ValueError:
             raise CharError(f"{path}:{n}: not a number: {line.strip()[:60]}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise CharError(f"{path}:{n}: not a number (nan or inf): {line.strip()[:60]}")
+        for h, v in zip(head, values):
+            cols[h].append(v)
     if not cols[head[0]]:
         raise CharError(f"{path}: no values under the header")
     return cols
@@ -103,7 +116,9 @@ def cross(t, v, level, edge, after=0.0):
             continue
         a, b = v[i - 1], v[i]
         if (edge > 0 and a < level <= b) or (edge < 0 and a > level >= b):
-            return t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
+            tc = t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
+            if tc >= after:  # a step that straddles `after` may cross before it
+                return tc
     raise CharError(f"signal never crosses {level:.4g} V {'rising' if edge > 0 else 'falling'} after {after:.4g} s")
 
 

@@ -13,7 +13,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import spice
 from .errors import BupalError
+from .logic import CellLogic
 
 # ngspice's default reltol (the header sets none); the KCL check allows it on the larger sum
 RELTOL = 1e-3
@@ -23,25 +25,15 @@ GMIN = 1e-15
 TIMEOUT_S = 600
 SUPPLIES = ("VDD", "VSS")
 # lines of an ngspice log that void its figures
-NG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-                      r"no such command|Unable to open input file|is not a valid .* line, ignored|"
-                      r"^Undefined parameter|^Too (few|many) parameters for subcircuit|Transient op finished")
+# an .op bench has no transient: its start line means the deck ran something else
+NG_ERROR = re.compile(spice.NG_ERROR.pattern + r"|Transient op finished")
 ECHO = re.compile(r"^static (s\d+) ([iv]) (\S+) (.*)$")
 
 
 def legal_states(logic):
-    """[(label, {pin: 0 or 1})]: every assignment of the logical inputs, each pair's complement
-    pin at the inverse. Stands in for bupal.logic's legal states until that module is in."""
-    names = list(logic["inputs"])
-    states = []
-    for bits in itertools.product((0, 1), repeat=len(names)):
-        pins = {}
-        for name, bit in zip(names, bits):
-            pins[name] = bit
-            if logic["inputs"][name]:
-                pins[logic["inputs"][name]] = 1 - bit
-        states.append((" ".join(f"{n}={b}" for n, b in zip(names, bits)), pins))
-    return states
+    """[(label, {pin: 0 or 1})]: every legal state of the cell's logic, labelled by its inputs."""
+    cl = CellLogic.from_dict(logic)
+    return [(" ".join(f"{n}={st[n]}" for n in cl.inputs), st) for st in cl.states()]
 
 
 def subckt_ports(text, cell, where):

@@ -7,8 +7,8 @@ section 14 (order of work); "open" means the step that shows the fix has not lan
 |---|---|---|---|---|
 | R1 | goals in bench form never resolve | goals name `spec.ROW` and `CELL.area_um2` | goals check of the whole `signoff run`, once step 13 gives the chain figures | open |
 | R2 | ihp-sg13g2 ignores ADDITIONAL_LIBS | ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS | step 6: the block's synthesis and OpenROAD see the library's arcs | open |
-| R3 | one static deck for 12 cells | one `static_CELL` bench per cell | step 3: static benches; spec rows judged per cell | open |
-| R4 | pin swapping breaks dual-rail pairs | two-rail functions, no-swap test, block function test | step 4: no-swap function test; step 6: block function test with pin swapping on | open |
+| R3 | one static deck for 12 cells | one `static_CELL` bench per cell | benches static_cpl_xor2_1, static_cpl_s2d_1, static_cpl_d2s_1 (`python -m bupal static CELL`, one `.op` of every legal state as parallel copies), judged per cell by the spec rows of a whole `signoff run`; tests/test_static.py | shown for the three drawn cells (step 3) |
+| R4 | pin swapping breaks dual-rail pairs | two-rail functions, no-swap test, block function test | Liberty functions over both rails with pair terms (bupal/logic.py); tests/test_logic.py: swapping any two input pins of every drawn cell and of a 2-bit carry look-ahead changes some output, a true-rail form fails the check; step 6: block function test with pin swapping on | no-swap test shown (step 3); block test open |
 | R5 | characterisation does not fit CI | sensitising states, screening, per-cell grid, session decks | step 3: characteriser, its brute-force test on a 2-bit carry look-ahead, the budget table | open |
 | R6 | no stage budget; CI near 60 min on 2 cores | stage shares, stage times in the CI log, OMP_NUM_THREADS=1, DRC `--mp 1` | `make test` prints `stage NAME: N s` for build, variant, pytest and signoff (OMP_NUM_THREADS=1 exported); step 3 measures the budget table | timing shown; shares open (step 3) |
 | R7 | pin access as 168 OpenROAD runs | one design, one pin_access | step 7: pin access study and its placed-alone test | open |
