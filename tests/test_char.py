@@ -8,6 +8,8 @@ from types import SimpleNamespace
 
 import pytest
 
+from fakes import fake_ngspice as install_ngspice
+
 from bupal import char, liberty, spice
 from bupal.logic import CellLogic
 from bupal.spice import CharError
@@ -123,11 +125,7 @@ def test_read_wrdata_fails(tmp_path, text, says):
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """spice.run over a stand-in that prints a log, writes out.txt (or not) and exits with rc."""
-    (tmp_path / "bin").mkdir()
-    ng = tmp_path / "bin" / "ngspice"
-    ng.write_text('#!/bin/sh\ncat "$FAKE_LOG"\n[ -n "$FAKE_OUT" ] && cp "$FAKE_OUT" out.txt\nexit "$FAKE_RC"\n')
-    ng.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    install_ngspice(tmp_path, monkeypatch, 'cat "$FAKE_LOG"\n[ -n "$FAKE_OUT" ] && cp "$FAKE_OUT" out.txt\nexit "$FAKE_RC"\n')
 
     def run(log, out=GOOD, rc=0):
         (tmp_path / "fake.log").write_text(log)

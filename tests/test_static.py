@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from fakes import fake_ngspice as install_ngspice
+
 from bupal import static
 from bupal.errors import BupalError
 
@@ -31,11 +33,7 @@ def tst_log(s0_vdd, s1_vdd):
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
     """measure() over a stand-in ngspice that prints the given log lines and exits with rc."""
-    (tmp_path / "bin").mkdir()
-    ng = tmp_path / "bin" / "ngspice"
-    ng.write_text('#!/bin/sh\ncat "$FAKE_LOG"\nexit "$FAKE_RC"\n')
-    ng.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    install_ngspice(tmp_path, monkeypatch, 'cat "$FAKE_LOG"\nexit "$FAKE_RC"\n')
     (tmp_path / "cells.spice").write_text(".subckt tst A A_N Y VDD VSS\n.ends tst\n")
     (tmp_path / "header.spice").write_text("* stand-in\n")
 
