@@ -9,8 +9,8 @@ section 14 (order of work); "open" means the step that shows the fix has not lan
 | R2 | ihp-sg13g2 ignores ADDITIONAL_LIBS | ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS | step 6: the block's synthesis and OpenROAD see the library's arcs | open |
 | R3 | one static deck for 12 cells | one `static_CELL` bench per cell | benches static_cpl_xor2_1, static_cpl_s2d_1, static_cpl_d2s_1 (`python -m bupal static CELL`, one `.op` of every legal state as parallel copies), judged per cell by the spec rows of a whole `signoff run`; tests/test_static.py | shown for the three drawn cells (step 3) |
 | R4 | pin swapping breaks dual-rail pairs | two-rail functions, no-swap test, block function test | Liberty functions over both rails with pair terms (bupal/logic.py); tests/test_logic.py: swapping any two input pins of every drawn cell and of a 2-bit carry look-ahead changes some output, a true-rail form fails the check; step 6: block function test with pin swapping on | no-swap test shown (step 3); block test open |
-| R5 | characterisation does not fit CI | sensitising states, screening, per-cell grid, session decks | step 3: characteriser, its brute-force test on a 2-bit carry look-ahead, the budget table | open |
-| R6 | no stage budget; CI near 60 min on 2 cores | stage shares, stage times in the CI log, OMP_NUM_THREADS=1, DRC `--mp 1` | `make test` prints `stage NAME: N s` for build, variant, pytest and signoff (OMP_NUM_THREADS=1 exported); step 3 measures the budget table | timing shown; shares open (step 3) |
+| R5 | characterisation does not fit CI | sensitising states, screening, per-cell grid, session decks | bupal/char.py: side states from the Boolean difference (tests/test_logic.py, brute force on a 2-bit carry look-ahead), one screening transient per input where a timing group has several states, one transient per slew row with the loads as copies, rise and fall in one run; the budget table below: 48 s on 2 cores for the three drawn cells, projected over the share for cpl_cla4_1 | shown for the drawn cells (step 3); cpl_fa_1 and cpl_cla4_1 open (see the budget table) |
+| R6 | no stage budget; CI near 60 min on 2 cores | stage shares, stage times in the CI log, OMP_NUM_THREADS=1, DRC `--mp 1` | `make test` prints `stage NAME: N s` for build, characterise, views, variant, pytest and signoff; every ngspice run of the characteriser and the benches sets `set num_threads=1` as well as OMP_NUM_THREADS=1; the budget table below | shown (step 3); the block and faults stages are not built yet |
 | R7 | pin access as 168 OpenROAD runs | one design, one pin_access | step 7: pin access study and its placed-alone test | open |
 | R8 | fault builds re-run characterisation and the block | per-cell Make targets; one `fails` each | per-cell targets in the Makefile now; step 4: fa_swapped_pair and restorer_cut in the faults check | open |
 | R9 | issues too large; DRC is 85% of a loop evaluation | two-cell steps; one DRC per loop batch | step 5: sizing loop, one run_drc.py a batch | open |
@@ -42,3 +42,37 @@ study decks set `set num_threads=1` in their control blocks.
 | figure | value | run |
 |---|---|---|
 | cpl_s2d_1 skew \|t(Y) - t(Y_N)\|, worse edge of A, 5 fF on each output, A a 50 ps (20-80%) ramp | 1.78 ps typ_1p20V_25C (A rising 0.05 ps, falling 1.78 ps); 2.90 ps slow_1p08V_125C (1.59 ps, 2.90 ps) | `signoff sim signoff/bupal.toml skew_s2d` at commit 3a4ab84 (the starting vector), extracted netlist; each whole `signoff run` prints it again as the stretch row s2d_skew |
+
+## Budget table
+
+Stage wall times of `bash .ci/run` on a fresh clone with the sign-off folder beside it, at
+commit 603aa58 (three drawn cells), in seconds. The share is architecture section 11's, in
+minutes; stages not built yet have no figure.
+
+| stage | share (min) | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|---|
+| build (layout, schematic, LEF, `signoff extract`) | 1 | 3 | 4 |
+| characterise (both corners) | 10 | 17 | 48 |
+| views (Verilog) | 1 | 0 | 0 |
+| variant (8 test vectors, drc and lvs) | in slack | 43 | 67 |
+| block | 9 | not built | not built |
+| pytest | 6 | 21 | 21 |
+| signoff, whole, no fault yet | 20 | 7 | 18 |
+| total, with installs | 60 | 99 | 166 |
+
+Characterise share projected from the measured run: 48 s on 2 cores for 5,100 device-copy-rows
+(each slew row of a transient times its copies times the devices of the cell: cpl_xor2_1 200
+copy-rows of 10 devices at each corner, cpl_s2d_1 50 of 8, cpl_d2s_1 25 of 6), i.e. 0.019
+CPU-s per device-copy-row.
+
+| cell | assumed | device-copy-rows (both corners) | projected, 2 cores |
+|---|---|---|---|
+| cpl_fa_1 | 30 devices; 3 inputs x 2 to 4 tabulated side states x 5 slews; 5 loads x 4 outputs a row | 36,000 to 72,000 | 5.6 to 11.3 min |
+| cpl_cla4_1 | 70 devices; 9 inputs x about 8 tabulated side states x 5 slews; 5 loads x 8 outputs a row | about 2,000,000 | about 5 h |
+
+What brings them inside the share, to be built before cpl_fa_1 (step 4): one copy per load
+with every output loaded, not one per load and output (cpl_fa_1 / 4, cpl_cla4_1 / 8); a row
+only for the outputs whose timing group chose that side state; a 4 x 4 grid where the tables
+bend little (/ 1.56). With these, cpl_fa_1 projects to 0.9 to 1.8 min and cpl_cla4_1 to about
+25 min on 2 cores, still over the 10-minute share: cpl_cla4_1 also needs its screening kept to
+the side states that set each output's slowest path.
