@@ -76,3 +76,30 @@ only for the outputs whose timing group chose that side state; a 4 x 4 grid wher
 bend little (/ 1.56). With these, cpl_fa_1 projects to 0.9 to 1.8 min and cpl_cla4_1 to about
 25 min on 2 cores, still over the 10-minute share: cpl_cla4_1 also needs its screening kept to
 the side states that set each output's slowest path.
+
+## Static figures and second simulations (step 3)
+
+Static benches, from the whole `signoff run` of `bash .ci/run` at commit 603aa58 (extracted
+netlists; worst legal state; current from every source; VDD alone beside it):
+
+| cell | corner | worst_na (nA, max 10) | worst_vdd_na (nA) | pass-node high (V) |
+|---|---|---|---|---|
+| cpl_xor2_1 | typ_1p20V_25C | 0.144 | 0.122 | px 1.20, pxn 1.20 |
+| cpl_xor2_1 | slow_1p08V_125C | 0.801 | 0.730 | px 1.08, pxn 1.08 |
+| cpl_s2d_1 | typ_1p20V_25C | 0.162 | 0.132 | n2 1.20 |
+| cpl_s2d_1 | slow_1p08V_125C | 1.003 | 0.994 | n2 1.08 |
+| cpl_d2s_1 | typ_1p20V_25C | 0.103 | 0.091 | q 1.20, qn 1.20 |
+| cpl_d2s_1 | slow_1p08V_125C | 0.610 | 0.608 | q 1.08, qn 1.08 |
+
+Figures that signoff does not re-simulate, each against a second simulation or a hand estimate
+at typ_1p20V_25C (tests/test_char_second.py and tests/test_static.py, run by every `make test`;
+figures from the pytest run at commit 603aa58):
+
+| figure | point | Liberty | second figure | bound |
+|---|---|---|---|---|
+| delay, cpl_xor2_1 B->X, A = 0, X rising / falling | slew 80 ps, load 10 fF | 110.83 / 165.31 ps | single-copy single-edge deck 110.98 / 165.42 ps; swapped edges differ by -32.9% / +49.3% | 3% |
+| output inverter's share of that delay, rising / falling | 1 to 10 fF at slew 80 ps | 28.14 / 33.35 ps | C V/2 / I_on: 22.81 / 18.62 ps | x 2 |
+| input capacitance, cpl_xor2_1 B | worst side state | 2.402 fF | gate area x Cox (15.41 fF/um2, the kit's toxo) 2.004 fF + wiring 1.013 fF = 3.016 fF | 35% |
+| internal energy, cpl_s2d_1, A rising | slew 18.6 ps, load 1 fF | 0.985 fJ (Y and Y_N summed) | C V2 of Y's own capacitance 0.727 fJ (reads low) | x 2 |
+| leakage, cpl_d2s_1, A = 1 | .op | 82.384 pW | single-copy .op, every source: 82.384 pW (VDD alone reads 16.9% low) | 2% |
+| static current, cpl_xor2_1, A = 1, B = 1 | .op | bench: all sources | single-copy .op deck | 2% |
