@@ -12,7 +12,7 @@ section 14 (order of work); "open" means the step that shows the fix has not lan
 | R5 | characterisation does not fit CI | sensitising states, screening, per-cell grid, session decks | bupal/char.py: side states from the Boolean difference (tests/test_logic.py, brute force on a 2-bit carry look-ahead), one screening transient per input where a timing group has several states, one transient per slew row with the loads as copies, rise and fall in one run; the budget table below: 48 s on 2 cores for the three drawn cells, projected over the share for cpl_cla4_1 | shown for the drawn cells (step 3); cpl_fa_1 and cpl_cla4_1 open (see the budget table) |
 | R6 | no stage budget; CI near 60 min on 2 cores | stage shares, stage times in the CI log, OMP_NUM_THREADS=1, DRC `--mp 1` | `make test` prints `stage NAME: N s` for build, characterise, views, variant, pytest and signoff; every ngspice run of the characteriser and the benches sets `set num_threads=1` as well as OMP_NUM_THREADS=1; the budget table below | shown (step 3); the block and faults stages are not built yet |
 | R7 | pin access as 168 OpenROAD runs | one design, one pin_access | step 7: pin access study and its placed-alone test | open |
-| R8 | fault builds re-run characterisation and the block | per-cell Make targets; one `fails` each | fault restorer_cut (tests/faults/restorer_cut.patch): `build = "make cpl_xor2_1"` remakes only that cell's layout, schematic and LEF, `fails = "spec:static_cpl_xor2_1"`; caught in 4 s by a whole `signoff run` (51.6 uA at typ against 10 nA); fa_swapped_pair and cla4_swapped_gp come with their cells (steps 4, 11) | shown for restorer_cut (step 3) |
+| R8 | fault builds re-run characterisation and the block | per-cell Make targets; one `fails` each | fault restorer_cut (tests/faults/restorer_cut.patch): `build = "make cpl_xor2_1"` remakes only that cell's layout, schematic and LEF, `fails = "spec:static_cpl_xor2_1"`; caught in 4 s by `signoff run --only faults` and in every whole run (51.6 uA at typ against 10 nA); fa_swapped_pair and cla4_swapped_gp come with their cells (steps 4, 11) | shown for restorer_cut (step 3) |
 | R9 | issues too large; DRC is 85% of a loop evaluation | two-cell steps; one DRC per loop batch | step 5: sizing loop, one run_drc.py a batch | open |
 | R10 | strips fail on density and latch-up; markers misattributed | pinned DRC command; legal mini-layouts; markers by box | tests/test_strips.py: every rule-table entry drawn as a strip inside a template frame with its taps, at the value and one 0.005 um step below, one pinned `run_drc.py --no_density --mp 1` run per sense (main and maximal rule sets), each strip judged by the markers inside its own box; tests/test_drcjudge.py: a marker just outside a box is not counted, a below-value strip with only another rule fails, a missing or garbled report and a run that cannot start fail. All 23 entries clean at the value and caught one step below (pytest run of step 2) | shown (step 2) |
 | R11 | loop dies on its own reject case; workers change the answer | three outcomes; fixed batches; rounded ranking and printing | step 5: sizing loop, 1 and 3 workers byte-equal | open |
