@@ -45,20 +45,22 @@ study decks set `set num_threads=1` in their control blocks.
 
 ## Budget table
 
-Stage wall times of `bash .ci/run` on a fresh clone with the sign-off folder beside it, at
-commit 603aa58 (three drawn cells), in seconds. The share is architecture section 11's, in
-minutes; stages not built yet have no figure.
+Stage wall times of `bash .ci/run` on a fresh clone with the sign-off folder beside it, in
+seconds: 8 cores at commit 2839467; 2 cores (`taskset -c 0,1`) at commit 2839467 too, except
+the characterise projection below, which uses the 48 s of the same stage at commit 603aa58
+(same decks). The share is architecture section 11's, in minutes; stages not built yet have no
+figure.
 
 | stage | share (min) | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|---|
-| build (layout, schematic, LEF, `signoff extract`) | 1 | 3 | 4 |
-| characterise (both corners) | 10 | 17 | 48 |
-| views (Verilog) | 1 | 0 | 0 |
-| variant (8 test vectors, drc and lvs) | in slack | 43 | 67 |
+| build (layout, schematic, LEF, `signoff extract`) | 1 | 3 | 3 |
+| characterise (both corners) | 10 | 15 | 45 |
+| views (Verilog) | 1 | 0 | 1 |
+| variant (8 test vectors, drc and lvs) | in slack | 44 | 61 |
 | block | 9 | not built | not built |
 | pytest | 6 | 21 | 21 |
-| signoff, whole, no fault yet | 20 | 7 | 18 |
-| total, with installs | 60 | 99 | 166 |
+| signoff, whole, with the one fault (restorer_cut) | 20 | 8 | 20 |
+| total, with installs | 60 | 99 | 158 |
 
 Characterise share projected from the measured run: 48 s on 2 cores for 5,100 device-copy-rows
 (each slew row of a transient times its copies times the devices of the cell: cpl_xor2_1 200
