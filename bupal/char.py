@@ -17,7 +17,6 @@ import json
 import math
 import shutil
 import os
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,19 +37,6 @@ TRTOL = 0.5                                   # tables within 2.4% (0.6 ps) of 1
 SETTLE_NS_PER_PF = 25.0                       # settle time per pF of load (8 x 3 kOhm)
 SETTLE_NS = 2.0                               # settle time with no load
 T1_NS = 0.2                                   # first input edge
-
-
-def corners(path=ROOT / "signoff" / "bupal.limits.toml"):
-    data = tomllib.loads(Path(path).read_text())
-    out = []
-    for c in data.get("corner", []):
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in c:
-                raise CharError(f"{path}: [[corner]] lacks {key}")
-        out.append({k: c[k] for k in ("name", "process", "vdd", "temp")})
-    if not out:
-        raise CharError(f"{path}: no [[corner]]")
-    return out
 
 
 def pool_size():
@@ -145,14 +131,6 @@ def deck(ports, cell, netlist, corner, copies, analysis, vectors):
     return "\n".join(lines) + "\n"
 
 
-def ports_of(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        w = line.split()
-        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell:
-            return w[2:]
-    raise CharError(f"{netlist}: no .subckt {cell}")
-
-
 # --- the plan of one cell and corner -------------------------------------------
 class Cell:
     """One cell at one corner: its logic, netlist ports, grid and run folders."""
@@ -162,7 +140,7 @@ class Cell:
         self.folder = Path(folder)
         self.recipe = load_recipe(name)
         self.logic = CellLogic.from_recipe(name)
-        self.ports = ports_of(netlist, name)
+        self.ports = spice.subckt_ports(Path(netlist).read_text(), name, netlist)
         self.slews, self.loads = grid(self.recipe)
         self.vdd = corner["vdd"]
         self.leak = None      # [(state, pW)] once the .op has run
@@ -445,7 +423,7 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
 def main(names, corner_names, workers, build):
     """Characterise `names` at each corner and write build/lib/bupal_CORNER.lib."""
     from . import liberty
-    chosen = [c for c in corners() if not corner_names or c["name"] in corner_names]
+    chosen = [c for c in spice.corners() if not corner_names or c["name"] in corner_names]
     unknown = set(corner_names or ()) - {c["name"] for c in chosen}
     if unknown:
         raise CharError(f"no locked corner named {sorted(unknown)[0]}")

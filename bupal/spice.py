@@ -9,9 +9,11 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .errors import BupalError
+from .rules import ROOT
 
 
 # ngspice lines that void a run although it may exit 0 (a dropped element line, a stop)
@@ -24,12 +26,38 @@ class CharError(BupalError):
     """A simulation or measurement that gives no figure."""
 
 
+def subckt_ports(text, cell, where):
+    """Port names of `.subckt cell` in a netlist text, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not m:
+        raise BupalError(f"{where}: no .subckt {cell}")
+    return [p for p in m[1].split() if "=" not in p]
+
+
 def kit_spiceinit():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     path = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
         raise CharError(f"{path}: kit .spiceinit missing")
     return path
+
+
+def corners(path=ROOT / "signoff" / "bupal.limits.toml"):
+    """The locked [[corner]] tables: name, process, vdd, temp."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise CharError(f"{path}: cannot read the corners ({e})") from None
+    out = []
+    for c in data.get("corner", []):
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in c:
+                raise CharError(f"{path}: [[corner]] lacks {key}")
+        out.append({k: c[k] for k in ("name", "process", "vdd", "temp")})
+    if not out:
+        raise CharError(f"{path}: no [[corner]]")
+    return out
 
 
 def corner_lines(corner):

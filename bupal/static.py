@@ -6,7 +6,6 @@ worst_na counts the current delivered by every source at VDD (the VDD pin and ea
 at VDD), so VDD x worst_na is the state's static power; the 0 V sources (VSS and each input held
 at 0) must take the same current within ngspice's tolerance, else the run fails.
 """
-import itertools
 import math
 import os
 import re
@@ -34,15 +33,6 @@ def legal_states(logic):
     """[(label, {pin: 0 or 1})]: every legal state of the cell's logic, labelled by its inputs."""
     cl = CellLogic.from_dict(logic)
     return [(" ".join(f"{n}={st[n]}" for n in cl.inputs), st) for st in cl.states()]
-
-
-def subckt_ports(text, cell, where):
-    """Port names of `.subckt cell` in a netlist text, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
-    if not m:
-        raise BupalError(f"{where}: no .subckt {cell}")
-    return [p for p in m[1].split() if "=" not in p]
 
 
 def pin_levels(ports, logic, pins, where):
@@ -142,7 +132,7 @@ def measure(cell, logic, run_dir, header, netlist, vdd):
         raise BupalError(f"{netlist}: netlist missing")
     if not Path(header).is_file():
         raise BupalError(f"{header}: header missing")
-    ports = subckt_ports(netlist.read_text(), cell, netlist)
+    ports = spice.subckt_ports(netlist.read_text(), cell, netlist)
     nodes = list(logic["pass_nodes"])
     states = [(label, pin_levels(ports, logic, pins, f"{netlist}: {cell}")) for label, pins in legal_states(logic)]
     deck_path, log_path = run_dir / "static.sp", run_dir / "static.log"

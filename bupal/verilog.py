@@ -11,10 +11,10 @@ as signoff's liberty check asks; otherwise the writer stops with one line.
 """
 import os
 import re
-import tomllib
 from pathlib import Path
 
 from . import libread
+from . import spice
 from .errors import BupalError
 from .logic import CellLogic
 from .rules import ROOT
@@ -33,14 +33,10 @@ def fmt(x):
     return f"{x:.6g}"
 
 
-def corner_names(path=ROOT / "signoff" / "bupal.limits.toml"):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as e:
-        raise BupalError(f"{path}: cannot read the corners ({e})") from None
-    names = [c.get("name") for c in data.get("corner", [])]
+def corner_names():
+    names = [c["name"] for c in spice.corners()]
     if TYPICAL not in names:
-        raise BupalError(f"{path}: no [[corner]] {TYPICAL}, the corner of the Verilog delays")
+        raise BupalError(f"signoff/bupal.limits.toml: no [[corner]] {TYPICAL}, the corner of the Verilog delays")
     return names
 
 
