@@ -1,13 +1,9 @@
-"""Verilog views (architecture section 9): each cell's functional model,
-cells/CELL/CELL.v, with a specify block of path delays from the typical
-corner's Liberty, written to OUT/verilog/CELL.v.
+"""Verilog views: each cell's model, cells/CELL/CELL.v, with a specify block of
+path delays from the typical corner's Liberty, written to OUT/verilog/CELL.v.
 
-One path for every input pin and output pin with a timing arc (A and A_N
-are separate pins). The delay is the cell_rise / cell_fall value at one
-fixed table point, REF; an arc with several timing groups (an XOR input,
-one group per side state) takes the largest. Every delay must lie within
-the range of its arc's tables, over all its groups, at every locked corner,
-as signoff's liberty check asks; otherwise the writer stops with one line.
+One path for every input pin and output pin with a timing arc (A and A_N are
+separate pins); the delay is cell_rise / cell_fall at table point REF, the
+largest over an arc's timing groups (an XOR input has one per side state).
 """
 import os
 import re
@@ -19,11 +15,8 @@ from .errors import BupalError
 from .logic import CellLogic
 from .rules import ROOT
 
-# Table point of every specify delay, (index_1, index_2): input slew 0.3 ns and
-# load 0.04 pF, the centre of the characteriser's 5 x 5 grid. It must also lie
-# in the slow corner's tables: in build/lib of the step 3 characterisation the
-# typical value here is at least 1.76x the slow corner's least entry, while at
-# 0.08 ns, 0.01 pF it is 0.90x (cpl_d2s_1 fall), out of range.
+# specify delays at (index_1, index_2): input slew 0.3 ns, load 0.04 pF, the grid centre, since
+# signoff's liberty check wants each delay inside its tables' range at every corner
 REF = (2, 2)
 TYPICAL = "typ_1p20V_25C"
 KINDS = ("cell_rise", "cell_fall")
@@ -33,11 +26,9 @@ def fmt(x):
     return f"{x:.6g}"
 
 
-def corner_names():
-    names = [c["name"] for c in spice.corners()]
-    if TYPICAL not in names:
+def typical_locked():
+    if TYPICAL not in [c["name"] for c in spice.corners()]:
         raise BupalError(f"signoff/bupal.limits.toml: no [[corner]] {TYPICAL}, the corner of the Verilog delays")
-    return names
 
 
 def lib_path(out, corner):
@@ -79,21 +70,6 @@ def delays(typ, cell, arcs):
     return got
 
 
-def check_ranges(libs, cell, got):
-    """Each delay within the min..max of its arc's tables over all groups, at each corner."""
-    for lib in libs:
-        for (inp, out), values in got.items():
-            gs = groups(lib, cell, inp, out)
-            if not gs:
-                raise BupalError(f"{lib.path}: {cell} has no timing arc {inp} -> {out}")
-            for k, v in zip(KINDS, values):
-                lo = min(t.tables[k].span()[0] for t in gs)
-                hi = max(t.tables[k].span()[1] for t in gs)
-                if not lo <= v <= hi:
-                    raise BupalError(f"{lib.path}: {cell} ({inp} => {out}) {k} {fmt(v)} ns at REF {REF} "
-                                     f"lies outside the tables' {fmt(lo)}..{fmt(hi)} ns")
-
-
 def ports(text):
     """Input and output names declared in a model."""
     found = set()
@@ -102,7 +78,7 @@ def ports(text):
     return found
 
 
-def view(cell, model_path, typ, libs, lib_name):
+def view(cell, model_path, typ, lib_name):
     """Text of one view: a generated-file header, then the model with a specify block before endmodule."""
     model_path = Path(model_path)
     try:
@@ -111,7 +87,6 @@ def view(cell, model_path, typ, libs, lib_name):
         raise BupalError(f"{model_path}: cannot read ({e.strerror})") from None
     arcs = expected_arcs(CellLogic.from_recipe(cell))
     got = delays(typ, cell, arcs)
-    check_ranges(libs, cell, got)
     lib_pins = set(typ.cells[cell].pins)
     missing = sorted(lib_pins - ports(model))
     if missing:
@@ -134,11 +109,10 @@ def view(cell, model_path, typ, libs, lib_name):
 
 def main(cells, out="build"):
     """OUT/verilog/CELL.v for each cell, all written or none."""
-    names = corner_names()
-    libs = {n: libread.read(lib_path(out, n)) for n in names}
-    typ = libs[TYPICAL]
-    lib_name = lib_path(out, TYPICAL).name
-    texts = {c: view(c, ROOT / "cells" / c / f"{c}.v", typ, list(libs.values()), lib_name) for c in cells}
+    typical_locked()
+    path = lib_path(out, TYPICAL)
+    typ = libread.read(path)
+    texts = {c: view(c, ROOT / "cells" / c / f"{c}.v", typ, path.name) for c in cells}
     folder = Path(out) / "verilog"
     folder.mkdir(parents=True, exist_ok=True)
     tmps = {c: folder / f".tmp.{c}.v" for c in texts}

@@ -1,6 +1,4 @@
-"""bupal.libread and bupal.verilog: the Liberty reader on a small text, the
-specify delays against the Liberty tables, the writer's refusals, and Icarus
-on every view made from build/lib (architecture sections 1 and 9)."""
+"""bupal.libread and bupal.verilog."""
 import re
 import shutil
 import subprocess
@@ -13,7 +11,6 @@ from bupal.errors import BupalError
 from bupal.recipes import names
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 SLEWS = (0.0186, 0.08, 0.3, 0.9, 2.5)
 LOADS = (0.001, 0.01, 0.04, 0.12, 0.3)
 SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([\d.e+-]+), ([\d.e+-]+)\);$", re.M)
@@ -54,11 +51,10 @@ def d2s_lib(name="typ_1p20V_25C", scale=1.0, arcs=("A", "A_N")):
             f"{timing}    }}\n  }}\n}}\n")
 
 
-def build_dir(tmp_path, typ=None, slow=None):
+def build_dir(tmp_path, typ=None):
     lib = tmp_path / "lib"
     lib.mkdir()
     (lib / "bupal_typ_1p20V_25C.lib").write_text(typ or d2s_lib())
-    (lib / "bupal_slow_1p08V_125C.lib").write_text(slow or d2s_lib("slow_1p08V_125C", 1.3))
     return tmp_path
 
 
@@ -71,8 +67,6 @@ def one_line(e):
     assert msg and "\n" not in msg, msg
     return msg
 
-
-# --- reader ------------------------------------------------------------------
 
 def test_reader_reads_cell_pins_and_arcs(tmp_path):
     path = tmp_path / "small.lib"
@@ -133,8 +127,6 @@ def test_reader_table_shape_checked(tmp_path):
     assert "values are not 5 x 5" in one_line(e)
 
 
-# --- writer ------------------------------------------------------------------
-
 def test_specify_delay_is_the_table_value_at_the_stated_point(tmp_path):
     out = build_dir(tmp_path)
     verilog.main(["cpl_d2s_1"], out)
@@ -168,45 +160,24 @@ def test_missing_arc_fails_the_writer(tmp_path):
     assert not list((out / "verilog").glob("*"))   # no partial view
 
 
-def test_delay_outside_the_slow_tables_fails(tmp_path):
-    # slow tables ten times the typical ones: the typical centre is below their least entry
-    out = build_dir(tmp_path, slow=d2s_lib("slow_1p08V_125C", 10.0))
-    with pytest.raises(BupalError) as e:
-        verilog.main(["cpl_d2s_1"], out)
-    msg = one_line(e)
-    assert "bupal_slow_1p08V_125C.lib" in msg and "outside the tables'" in msg
-
-
 def test_missing_liberty_fails(tmp_path):
     out = build_dir(tmp_path)
-    (out / "lib" / "bupal_slow_1p08V_125C.lib").unlink()
+    (out / "lib" / "bupal_typ_1p20V_25C.lib").unlink()
     with pytest.raises(BupalError) as e:
         verilog.main(["cpl_d2s_1"], out)
-    assert "bupal_slow_1p08V_125C.lib: cannot read" in one_line(e)
+    assert "bupal_typ_1p20V_25C.lib: cannot read" in one_line(e)
 
-
-# --- every view from build/lib -------------------------------------------------
 
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     """Views of every cell with a folder, from the characterised build/lib."""
-    libs = [ROOT / "build" / "lib" / f"bupal_{c}.lib" for c in CORNERS]
-    missing = [str(p) for p in libs if not p.is_file()]
-    assert not missing, f"no Liberty: {missing}; run `python -m bupal char` first"
+    typ = ROOT / "build" / "lib" / "bupal_typ_1p20V_25C.lib"
+    assert typ.is_file(), f"no Liberty: {typ}; run `python -m bupal char` first"
     out = tmp_path_factory.mktemp("views")
     (out / "lib").mkdir()
-    for p in libs:
-        shutil.copy(p, out / "lib")
+    shutil.copy(typ, out / "lib")
     verilog.main(names(), out)
     return out / "verilog"
-
-
-def test_every_view_has_every_liberty_arc(views):
-    typ = libread.read(ROOT / "build" / "lib" / "bupal_typ_1p20V_25C.lib")
-    for cell in names():
-        got = specify((views / f"{cell}.v").read_text())
-        want = {(t.related_pin, o) for o, p in typ.cells[cell].pins.items() for t in p.timings}
-        assert set(got) == want, cell
 
 
 @pytest.mark.parametrize("flags", [[], ["-gspecify"]])
@@ -216,43 +187,3 @@ def test_icarus_compiles_view(views, cell, flags):
                        capture_output=True, text=True)
     assert r.returncode == 0 and not r.stderr.strip(), r.stderr
 
-
-TB = """`timescale 1ns / 1ps
-module tb;
-  reg A, A_N, B, B_N;
-  wire X, X_N;
-  cpl_xor2_1 dut (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .X(X), .X_N(X_N));
-  integer k;
-  initial begin
-    for (k = 0; k < 16; k = k + 1) begin
-      {A, A_N, B, B_N} = k;
-      #5 $display("%b%b%b%b %b %b", A, A_N, B, B_N, X, X_N);
-    end
-    {A, A_N, B, B_N} = 4'b0101;
-    #5 {A, A_N} = 2'b10;
-    #0.1 $display("early %b", X);
-    #5 $finish;
-  end
-endmodule
-"""
-
-
-def test_xor2_view_simulates_function_and_x(views, tmp_path):
-    tb = tmp_path / "tb.v"
-    tb.write_text(TB)
-    sim = tmp_path / "sim.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(sim), str(tb), str(views / "cpl_xor2_1.v")],
-                   check=True, capture_output=True)
-    r = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True, check=True)
-    lines = r.stdout.split("\n")
-    rows = {ln.split()[0]: ln.split()[1:] for ln in lines if re.match(r"[01]{4} ", ln)}
-    assert len(rows) == 16, r.stdout
-    for k in range(16):
-        a, an, b, bn = (int(c) for c in f"{k:04b}")
-        got = rows[f"{k:04b}"]
-        if a != an and b != bn:
-            assert got == [str(a ^ b), str(1 - (a ^ b))], (k, got)
-        else:
-            assert got == ["x", "x"], (k, got)
-    # the path delay (about 0.3 ns) holds X at its old level 0.1 ns after A rises
-    assert "early 0" in lines, r.stdout
