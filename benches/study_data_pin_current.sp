@@ -1,10 +1,10 @@
 * study_data_pin_current.sp: cpl_xor2_1 current through the data pins A/A_N (report "Review 2: shared driver on diffusion inputs, current through data pins", case 3).
 * Static .op for the 4 legal states and one B edge, every pin on its own ideal source.
-* Run by benches/study_run.sh from its run folder; corner.inc there sets .lib, vdd and .temp.
+* Run by `python -m bupal study`: corner.inc (.lib, vdd, .temp) and cells.inc (the extracted
+* netlist) are written beside the deck in its run folder.
 
 .include corner.inc
-* relative to this deck, which runs in place; corner.inc comes from the run folder
-.include ../build/extracted/cpl_xor2_1.spice
+.include cells.inc
 
 * pA leakage: gmin and abstol below the figures read (defaults are 1 pS and 1 pA)
 .option gmin=1e-15 abstol=1e-15

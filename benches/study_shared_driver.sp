@@ -1,10 +1,10 @@
 * study_shared_driver.sp: cpl_xor2_1 B->X delay with N cells sharing one A/A_N driver,
 * ideal DC source vs one sg13g2_inv_1 per rail (report "Review 2: shared driver on diffusion inputs, current through data pins", case 1).
-* Run by benches/study_run.sh from its run folder; corner.inc there sets .lib, vdd and .temp.
+* Run by `python -m bupal study`: corner.inc (.lib, vdd, .temp) and cells.inc (the extracted
+* netlist) are written beside the deck in its run folder.
 
 .include corner.inc
-* relative to this deck, which runs in place; corner.inc comes from the run folder
-.include ../build/extracted/cpl_xor2_1.spice
+.include cells.inc
 * found through the kit .spiceinit sourcepath ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice)
 .include sg13g2_stdcell.spice
 

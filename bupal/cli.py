@@ -1,10 +1,10 @@
-"""Command line: python -m bupal gen CELL [--sizing FILE] [--out DIR]."""
+"""python -m bupal: gen, char, views, static, study."""
 import argparse
 import os
 import sys
 from pathlib import Path
 
-from . import cdl, lef, sizing, static, template
+from . import cdl, lef, sizing, template
 from .draw import Builder
 from .errors import BupalError
 from .recipes import load_recipe, names
@@ -59,13 +59,19 @@ def main(argv=None):
     v = sub.add_parser("views", help="Verilog views with specify delays from the typical Liberty: build/verilog/CELL.v")
     v.add_argument("cells", nargs="*", help="default: every cell with a folder")
     v.add_argument("--out", default="build", help="build folder (default build)")
+    st = sub.add_parser("study", help="study decks of benches/: figures in build/study/NAME/figures.txt")
+    st.add_argument("case", nargs="?", default="all")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "static":
+            from . import static
             static.run(a.cell, load_recipe(a.cell))
         elif a.cmd == "char":
             from . import char
             char.main(a.cells or names(), a.corner, a.workers, a.out)
+        elif a.cmd == "study":
+            from . import study
+            study.main(a.case)
         elif a.cmd == "views":
             from . import verilog
             verilog.main(a.cells or names(), a.out)

@@ -1,9 +1,4 @@
-"""ngspice runs of the characteriser: one deck, one process, one thread, one
-run folder; waveforms read back with wrdata and measured here.
-
-A run that cannot be read, a measure that never crosses and a missing
-vector each raise CharError with one line: never a zero.
-"""
+"""ngspice runs: one deck, one process, one thread, one run folder."""
 import math
 import os
 import re
@@ -15,11 +10,11 @@ from pathlib import Path
 from .errors import BupalError
 from .rules import ROOT
 
-
-# ngspice lines that void a run although it may exit 0 (a dropped element line, a stop)
-NG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-                      r"singular matrix|no such command|Unable to open input file|is not a valid .* line, ignored|"
-                      r"^Undefined parameter|^Too (few|many) parameters for subcircuit")
+# lines that void a run although ngspice may exit 0 (a dropped element line, a stop)
+NG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
+                      r"Timestep too small|singular matrix|no such command|Unable to open input file|"
+                      r"is not a valid .* line, ignored|^Undefined parameter|^Too (few|many) parameters for subcircuit")
+FIGURE = re.compile(r"^([a-z]\w*) = (\S+)$")
 
 
 class CharError(BupalError):
@@ -67,34 +62,67 @@ def corner_lines(corner):
             f".param vdd={corner['vdd']}"]
 
 
-def run(deck, folder, timeout=900):
-    """Run `deck` (text) in `folder`; return {vector name: [values]} from out.txt.
+def run(deck, folder, name="deck.sp", fresh=True, files=None, timeout=900):
+    """Run the deck text in folder as folder/name; returns the log text, also kept as NAME.log.
 
-    The kit's .spiceinit sits beside the deck with PDK=ihp-sg13g2 set, since
-    the machine's environment names another kit.
+    The kit's .spiceinit goes beside the deck with PDK=ihp-sg13g2, since the machine's
+    environment names another kit; files ({name: text}) go beside it too; fresh=False keeps
+    what the folder holds (a signoff bench's own folder).
     """
     folder = Path(folder)
-    if folder.exists():
+    if fresh and folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_spiceinit(), folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
+    (folder / name).write_text(deck)
+    for f, text in (files or {}).items():
+        (folder / f).write_text(text)
+    log = folder / (Path(name).stem + ".log")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env.pop("SPICE_USERINIT_DIR", None)
     try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, timeout=timeout,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        p = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, timeout=timeout, stdin=subprocess.DEVNULL,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     except FileNotFoundError:
         raise CharError("ngspice: not on PATH") from None
     except subprocess.TimeoutExpired:
         raise CharError(f"{folder}: ngspice gave no end within {timeout} s") from None
-    (folder / "ngspice.log").write_text(p.stdout)
+    log.write_text(p.stdout)
     if p.returncode != 0:
         last = [l for l in p.stdout.splitlines() if l.strip()][-1:] or ["(no output)"]
         raise CharError(f"{folder}: ngspice exited {p.returncode}: {last[0]}")
     bad = [line.strip() for line in p.stdout.splitlines() if NG_ERROR.search(line)]
     if bad:
         raise CharError(f"{folder}: ngspice: {bad[0][:160]}")
-    return read_wrdata(folder / "out.txt")
+    return p.stdout
+
+
+def run_waves(deck, folder, timeout=900):
+    """Run a deck that ends in `wrdata out.txt ...`; returns {vector name: [values]}."""
+    run(deck, folder, timeout=timeout)
+    return read_wrdata(Path(folder) / "out.txt")
+
+
+def figures(log, names, where):
+    """{name: value} of the `name = number` lines that a deck echoes; each name once, a number."""
+    found = {}
+    for line in log.splitlines():
+        m = FIGURE.match(line.strip())
+        if not m or m[1] not in names:
+            continue
+        if m[1] in found:
+            raise CharError(f"{where}: {m[1]} printed twice")
+        try:
+            v = float(m[2])
+        except ValueError:
+            v = math.nan
+        if not math.isfinite(v):
+            raise CharError(f"{where}: {m[1]} = {m[2]} is not a number")
+        found[m[1]] = v
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise CharError(f"{where}: {missing[0]} missing from the log")
+    return found
 
 
 def read_wrdata(path):

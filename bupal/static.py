@@ -1,15 +1,12 @@
-"""Static bench of one cell, run by signoff as a command bench (Bupal architecture, section 10;
-review table, row S3): one .op over one copy of the cell per legal input state, every pin on its
-own ideal source; prints worst_na, worst_vdd_na and NODE_high_v as `name = value` lines.
+"""Static bench of one cell, a signoff command bench: one .op over one copy of the cell per legal
+input state, every pin on its own ideal source; prints worst_na, worst_vdd_na and NODE_high_v.
 
 worst_na counts the current delivered by every source at VDD (the VDD pin and each input held
-at VDD), so VDD x worst_na is the state's static power; the 0 V sources (VSS and each input held
-at 0) must take the same current within ngspice's tolerance, else the run fails.
+at VDD); the 0 V sources must take the same current within ngspice's tolerance, else the run fails.
 """
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from . import spice
@@ -18,14 +15,11 @@ from .logic import CellLogic
 
 # ngspice's default reltol (the header sets none); the KCL check allows it on the larger sum
 RELTOL = 1e-3
-# A and S: pA figures need both below the defaults (1 pA, 1 pS), as the review 2 study deck set
+# pA figures need abstol and gmin below the defaults (1 pA, 1 pS)
 ABSTOL = 1e-15
 GMIN = 1e-15
 TIMEOUT_S = 600
 SUPPLIES = ("VDD", "VSS")
-# lines of an ngspice log that void its figures
-# an .op bench has no transient: its start line means the deck ran something else
-NG_ERROR = re.compile(spice.NG_ERROR.pattern + r"|Transient op finished")
 ECHO = re.compile(r"^static (s\d+) ([iv]) (\S+) (.*)$")
 
 
@@ -83,8 +77,6 @@ def deck(cell, ports, states, nodes, vdd, header, netlist):
 
 def read_log(text, keys, where):
     """{(state, 'i' or 'v', name): value} for exactly the keys asked; one line per failure."""
-    if bad := [l.strip() for l in text.splitlines() if NG_ERROR.search(l)]:
-        raise BupalError(f"{where}: ngspice: {bad[0][:160]}")
     found = {}
     for line in text.splitlines():
         if m := ECHO.match(line.strip()):
@@ -135,22 +127,11 @@ def measure(cell, logic, run_dir, header, netlist, vdd):
     ports = spice.subckt_ports(netlist.read_text(), cell, netlist)
     nodes = list(logic["pass_nodes"])
     states = [(label, pin_levels(ports, logic, pins, f"{netlist}: {cell}")) for label, pins in legal_states(logic)]
-    deck_path, log_path = run_dir / "static.sp", run_dir / "static.log"
-    deck_path.write_text(deck(cell, ports, states, nodes, vdd, Path(header).resolve(), netlist.resolve()))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with open(log_path, "w") as log:
-            p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=env, stdout=log,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BupalError(f"{where}: ngspice not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BupalError(f"{where}: ngspice gave no end within {TIMEOUT_S} s; see {log_path}") from None
-    if p.returncode != 0:
-        raise BupalError(f"{where}: ngspice exited {p.returncode}; see {log_path}")
+    text = spice.run(deck(cell, ports, states, nodes, vdd, Path(header).resolve(), netlist.resolve()),
+                     run_dir, name="static.sp", fresh=False, timeout=TIMEOUT_S)
     keys = [(f"s{k}", "i", p.lower()) for k, (_, lv) in enumerate(states) for p in ports if lv[p] is not None]
     keys += [(f"s{k}", "v", n.lower()) for k in range(len(states)) for n in nodes]
-    got = read_log(log_path.read_text(errors="replace"), keys, f"{where}: {log_path}")
+    got = read_log(text, keys, f"{where}: {Path(run_dir) / 'static.log'}")
     rows = []
     for k, (label, levels) in enumerate(states):
         s = f"s{k}"

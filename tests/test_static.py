@@ -1,9 +1,6 @@
-"""bupal.static, the static_CELL command bench (Bupal architecture, section 10; review table,
-row S3): the worst state is picked in either order, a run with a figure missing, garbled or
-failed stops, and one leakage state of cpl_xor2_1 agrees with a plain single-copy .op deck."""
+"""bupal.static, the static_CELL command bench."""
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,11 +9,10 @@ import pytest
 
 from fakes import fake_ngspice as install_ngspice
 
-from bupal import static
+from bupal import spice, static
 from bupal.errors import BupalError
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # a one-pair cell for runs of a stand-in ngspice: ports as an extracted netlist writes them
 TST = {"inputs": {"A": "A_N"}, "outputs": {"Y": "A"}, "pass_nodes": ["q"]}
@@ -95,28 +91,25 @@ def xor_netlist():
 
 
 def test_xor_state_11_matches_single_copy_deck(tmp_path):
-    """A=1, B=1 at typ (mos_tt, 1.2 V, 25 C): the bench's all-source current within 2% of a plain
-    single-copy .op; VDD alone reads about 15% low there (review 2 report, case 3), so a left-out
-    source or a factor of 2 fails."""
+    """A=1, B=1 at typ: the bench's all-source current within 2% of a plain single-copy .op, and
+    its pass-node levels within 1 mV; VDD alone reads about 15% low there, so a left-out source or
+    a factor of 2 fails."""
     netlist = xor_netlist()
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    bench, plain = tmp_path / "bench", tmp_path / "plain"
-    for d in (bench, plain):
-        d.mkdir()
-        shutil.copy(KIT_INIT, d / ".spiceinit")
+    bench = tmp_path / "bench"
+    bench.mkdir()
     (bench / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(bench), SIGNOFF_VDD="1.2",
+               SIGNOFF_HEADER=str(bench / "header.spice"), SIGNOFF_NETLIST=str(netlist))
     p = subprocess.run([sys.executable, "-m", "bupal", "static", "cpl_xor2_1"], cwd=ROOT, capture_output=True,
-                       text=True, timeout=300, env=env | {
-                           "SPICE_USERINIT_DIR": str(bench), "SIGNOFF_DIR": str(bench), "SIGNOFF_VDD": "1.2",
-                           "SIGNOFF_HEADER": str(bench / "header.spice"), "SIGNOFF_NETLIST": str(netlist)})
+                       text=True, timeout=300, env=env)
     assert p.returncode == 0, p.stderr
     figures = dict(line.split(" = ") for line in p.stdout.splitlines())
     assert set(figures) == {"worst_na", "worst_vdd_na", "px_high_v", "pxn_high_v"}
     row = next(l for l in (bench / "static_states.txt").read_text().splitlines() if l.startswith("A=1 B=1 |"))
-    all_na, vdd_na = (float(x) for x in row.split(" | ")[1:3])
+    all_na, vdd_na, _, px, pxn = (float(x) for x in row.split(" | ")[1:6])
     assert float(figures["worst_na"]) >= all_na * (1 - 1e-5)
 
-    (plain / "plain.sp").write_text(f"""* cpl_xor2_1, A=1 B=1, one copy
+    log = spice.run(f"""* cpl_xor2_1, A=1 B=1, one copy
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .include {netlist}
@@ -128,15 +121,24 @@ Van an 0 0
 Vb b 0 1.2
 Vbn bn 0 0
 X1 a an b bn x xn vdd vss cpl_xor2_1
-.op
+.control
+set num_threads=1
+op
+let i_vdd = -i(vdd)
+let i_in = -i(va) - i(vb)
+let v_px = v(x1.px)
+let v_pxn = v(x1.pxn)
+echo "i_vdd = $&i_vdd"
+echo "i_in = $&i_in"
+echo "v_px = $&v_px"
+echo "v_pxn = $&v_pxn"
+.endc
 .end
-""")
-    q = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=plain, capture_output=True, text=True, timeout=300,
-                       env=env | {"SPICE_USERINIT_DIR": str(plain)})
-    assert q.returncode == 0, q.stdout[-2000:]
-    branch = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^\s*(\w+)#branch\s+(\S+)$", q.stdout)}
-    # current delivered by the sources at 1.2 V (ngspice's i(V) flows into the + node)
-    delivered = -(branch["vdd"] + branch["va"] + branch["vb"]) * 1e9
-    assert all_na == pytest.approx(delivered, rel=0.02)
-    assert vdd_na == pytest.approx(-branch["vdd"] * 1e9, rel=0.02)
+""", tmp_path / "plain")
+    got = spice.figures(log, ["i_vdd", "i_in", "v_px", "v_pxn"], "plain")
+    assert all_na == pytest.approx((got["i_vdd"] + got["i_in"]) * 1e9, rel=0.02)
+    assert vdd_na == pytest.approx(got["i_vdd"] * 1e9, rel=0.02)
     assert abs(vdd_na / all_na - 1) > 0.05
+    # A ^ B = 0: px low, pxn restored to the rail
+    assert (px, pxn) == (pytest.approx(got["v_px"], abs=1e-3), pytest.approx(got["v_pxn"], abs=1e-3))
+    assert pxn == pytest.approx(1.2, abs=1e-3) and px < 0.1

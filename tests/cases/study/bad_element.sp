@@ -1,4 +1,4 @@
-* Test deck for benches/study_run.sh: an element line ngspice cannot read.
+* Test deck for python -m bupal study: an element line ngspice cannot read.
 .include corner.inc
 V1 in 0 {vdd}
 R1 in out 1k

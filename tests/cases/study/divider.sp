@@ -1,4 +1,4 @@
-* Test deck for benches/study_run.sh: a divider whose one figure is known, vdd / 2.
+* Test deck for python -m bupal study: a divider whose one figure is known, vdd / 2.
 .include corner.inc
 V1 in 0 {vdd}
 R1 in out 1k

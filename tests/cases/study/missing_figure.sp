@@ -1,4 +1,4 @@
-* Test deck for benches/study_run.sh: its measure names a node that does not exist.
+* Test deck for python -m bupal study: its measure names a node that does not exist.
 .include corner.inc
 V1 in 0 {vdd}
 R1 in out 1k
