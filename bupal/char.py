@@ -1,17 +1,5 @@
-"""Characteriser (architecture section 4): tables of delay, slew, internal
-energy, pin capacitance and leakage from ngspice runs on the netlist that
-`signoff extract` writes.
-
-Each logical input is switched as a pair (both rails together, as signoff
-does). Side states come from the cell's logic (Boolean difference over legal
-states); where one timing group has several, one screening transient at two
-grid points picks the slowest and any within 5% of it. One transient per
-(input, side state, slew row): rise and fall of the input in the same run,
-the loads as parallel copies, each copy on its own sources so that every
-current is read apart. Energy is counted from every source, VDD and the
-static inputs (project review table, S3), less leakage and the load's CV2;
-the energy of one input event is split among the outputs that switch (S2).
-"""
+"""Characteriser: delay, slew, internal energy, pin capacitance and leakage of the netlists that
+`signoff extract` writes, each input pair switched together."""
 import itertools
 import json
 import math
@@ -31,9 +19,10 @@ from .spice import CharError
 SLEW_NS = (0.0186, 0.08, 0.3, 0.9, 2.5)      # 20-80% input slew, spans the kit's tables
 LOAD_PF = (0.001, 0.01, 0.04, 0.12, 0.3)     # output load, spans the kit's tables
 SCREEN_MARGIN = 0.05                          # keep states within 5% of the slowest
+EDGES = ("rise", "fall")                      # output edges, screened and tabulated apart
 CAP_SLEW = 1                                  # slew index of the capacitance run
 TMAX_PS = 20.0                                # time-step cap; trtol below resolves the edges
-TRTOL = 0.5                                   # tables within 2.4% (0.6 ps) of 1 ps steps (cpl_xor2_1, typ)
+TRTOL = 0.5
 SETTLE_NS_PER_PF = 25.0                       # settle time per pF of load (8 x 3 kOhm)
 SETTLE_NS = 2.0                               # settle time with no load
 T1_NS = 0.2                                   # first input edge
@@ -65,7 +54,6 @@ def settle_ns(load):
     return SETTLE_NS + SETTLE_NS_PER_PF * load
 
 
-# --- screening ---------------------------------------------------------------
 def choose_states(keys):
     """Side states to tabulate: the slowest and any within 5% of it.
 
@@ -80,6 +68,27 @@ def choose_states(keys):
     return [k for k, v in keys.items() if v >= (1 - SCREEN_MARGIN) * slowest]
 
 
+def choose_per_edge(screened):
+    """{"rise": [keys], "fall": [keys]}: for each output edge apart, its slowest side state and
+    any within 5% of it. screened: {state key: {"rise": delay, "fall": delay}}."""
+    return {e: choose_states({k: d.get(e) for k, d in screened.items()}) for e in EDGES}
+
+
+def arc_tables(per_state, kept):
+    """Tables of one arc: each output edge's delay, slew and energy, pointwise the largest over
+    the states kept for that edge. per_state: {state key: {"delay_rise": table, ...}}."""
+    out = {}
+    for what in ("delay", "slew", "energy"):
+        for e in EDGES:
+            if not kept.get(e):
+                raise CharError(f"no side state kept for the {e} edge")
+            missing = [k for k in kept[e] if k not in per_state]
+            if missing:
+                raise CharError(f"side state {missing[0]}: no table measured")
+            out[f"{what}_{e}"] = pointwise_max([per_state[k][f"{what}_{e}"] for k in kept[e]])
+    return out
+
+
 def pointwise_max(tables):
     """The larger value at each point of equally shaped tables."""
     shapes = {(len(t), tuple(len(r) for r in t)) for t in tables}
@@ -89,7 +98,6 @@ def pointwise_max(tables):
             for i in range(len(tables[0]))]
 
 
-# --- decks -------------------------------------------------------------------
 @dataclass
 class Copy:
     """One instance of the cell: its pin waveforms and its output loads."""
@@ -131,7 +139,6 @@ def deck(ports, cell, netlist, corner, copies, analysis, vectors):
     return "\n".join(lines) + "\n"
 
 
-# --- the plan of one cell and corner -------------------------------------------
 class Cell:
     """One cell at one corner: its logic, netlist ports, grid and run folders."""
 
@@ -244,7 +251,6 @@ class Cell:
                 "folder": str(self.folder / "leak")}
 
 
-# --- measurement ---------------------------------------------------------------
 def delivered(cols, name):
     """Current delivered by a source into the circuit (ngspice's i(V) is the reverse)."""
     return [-x for x in spice.vector(cols, f"i(v{name})".lower())]
@@ -257,8 +263,20 @@ def at_index(t, x):
     return len(t) - 1
 
 
+def settled(name, out, v, want, vdd, window, where):
+    """CharError unless the output's last level v lies within 10% of the rail the logic wants."""
+    if abs(v - want * vdd) <= 0.1 * vdd:
+        return
+    rail = "VDD" if want else "VSS"
+    if abs(v - (1 - want) * vdd) <= 0.1 * vdd:
+        got = f"settled at {'VDD' if not want else 'VSS'} ({v:.3g} V)"
+    else:
+        got = f"stopped at {v:.3g} V, between the rails"
+    raise CharError(f"{where}: {name} output {out} {got} {window:.3g} ns after the edge; the logic expects {rail}")
+
+
 def measure_edges(run, cols, cell):
-    """{(side key, slew i, load j, output, input edge): (delay ns, slew ns, energy pJ)}.
+    """{(side key, slew i, load j, output, output edge): (delay ns, slew ns, energy pJ)}.
 
     Delay from the input at 50% (an ideal ramp: t0 + ramp / 2) to the output
     at 50%; slew 20-80%; energy from every source that delivers it, less
@@ -278,20 +296,19 @@ def measure_edges(run, cols, cell):
                 continue
             after = cell.value(o, inp, side, 1 if edge > 0 else 0)
             oe = +1 if after else -1
+            end = t0 + run["window"]
+            settled(m["name"], o, vout[at_index(t, end)], after, vdd, run["window"], run["folder"])
             t_in = t0 + m["ramp"] / 2
             t_out = spice.cross(t, vout, vdd / 2, oe, t0)
             s20 = spice.cross(t, vout, (0.2 if oe > 0 else 0.8) * vdd, oe, t0)
             s80 = spice.cross(t, vout, (0.8 if oe > 0 else 0.2) * vdd, oe, t0)
-            end = t0 + run["window"]
-            if abs(vout[at_index(t, end)] - after * vdd) > 0.1 * vdd:
-                raise CharError(f"{run['folder']}: {m['name']} did not settle within {run['window']:.3g} ns")
             highs = ["vdd"] + [p for p, v in cell.side_pins(side).items() if v == 1]
             e = sum(vdd * spice.integrate(t, delivered(cols, f"{m['name']}_{p}"), t0, end) * 1e-9
                     for p in highs)
             e -= cell.leak_w(side, inp) * (end - t0) * 1e-9
             if oe > 0:
                 e -= load * 1e-12 * vdd * vdd
-            key = (side_key(side), m["si"], m["li"], o, edge)
+            key = (side_key(side), m["si"], m["li"], o, "rise" if oe > 0 else "fall")
             result[key] = (t_out - t_in, s80 - s20, e / len(switched[edge]) * 1e12)
     return result
 
@@ -331,16 +348,15 @@ def measure_leak(run, cols, cell):
 def run_all(jobs, workers):
     """Run decks side by side; results in job order (the worker count changes wall time only)."""
     if workers == 1:
-        return [spice.run(j["deck"], j["folder"]) for j in jobs]
+        return [spice.run_waves(j["deck"], j["folder"]) for j in jobs]
     with ProcessPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(_run, jobs))
 
 
 def _run(job):
-    return spice.run(job["deck"], job["folder"])
+    return spice.run_waves(job["deck"], job["folder"])
 
 
-# --- one corner -------------------------------------------------------------------
 def characterise(names, corner, build=ROOT / "build", workers=None):
     """Measure every cell of `names` at `corner`; return {cell: data} for liberty.py."""
     workers = workers or pool_size()
@@ -377,21 +393,25 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
                 screen.append(c.edge_run(inp, points, f"screen_{inp}"))
     scr = {}
     for job, cols in zip(screen, run_all(screen, workers)):
-        for (sk, si, li, o, edge), (d, _, _) in measure_edges(job, cols, cells[job["cell"]]).items():
-            scr.setdefault((job["cell"], job["inp"], sk, o), []).append(d)
+        for (sk, si, li, o, oe), (d, _, _) in measure_edges(job, cols, cells[job["cell"]]).items():
+            got = scr.setdefault((job["cell"], job["inp"], o), {}).setdefault(sk, {})
+            got[oe] = max(got.get(oe, d), d)
     chosen = {n: {} for n in names}
     for c in cells.values():
         for (inp, o, sense), sides in plan[c.name].items():
+            keys = [side_key(s) for s in sides]
             if len(sides) == 1:
-                chosen[c.name][(inp, o, sense)] = sides
-                continue
-            keys = {side_key(s): max(scr[(c.name, inp, side_key(s), o)]) for s in sides}
-            chosen[c.name][(inp, o, sense)] = [json.loads(k) for k in choose_states(keys)]
-    # tables: one transient per (input, chosen side state, slew row), loads as copies
+                kept = {e: keys for e in EDGES}
+            else:
+                kept = choose_per_edge({k: scr[(c.name, inp, o)][k] for k in keys})
+            chosen[c.name][(inp, o, sense)] = (sides, kept)
+    # tables: one transient per (input, kept side state, slew row), loads as copies
     runs = {}
     for c in cells.values():
-        for (inp, o, sense), sides in chosen[c.name].items():
+        for (inp, o, sense), (sides, kept) in chosen[c.name].items():
             for side in sides:
+                if not any(side_key(side) in kept[e] for e in EDGES):
+                    continue
                 for si in range(len(c.slews)):
                     key = (c.name, inp, side_key(side), si)
                     if key not in runs:
@@ -403,18 +423,20 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
         for key, v in measure_edges(job, cols, cells[job["cell"]]).items():
             meas[(job["cell"], job["inp"]) + key] = v
     for c in cells.values():
-        for (inp, o, sense), sides in chosen[c.name].items():
-            # the output rises on the input's rising edge when positive
-            rise_edge = +1 if sense == "positive" else -1
-            tabs = {}
-            for what, k in (("delay", 0), ("slew", 1), ("energy", 2)):
-                for oe, edge in (("rise", rise_edge), ("fall", -rise_edge)):
-                    per_state = [[[meas[(c.name, inp, side_key(s), si, li, o, edge)][k]
-                                   for li in range(len(c.loads))] for si in range(len(c.slews))]
-                                 for s in sides]
-                    tabs[f"{what}_{oe}"] = pointwise_max(per_state)
+        for (inp, o, sense), (sides, kept) in chosen[c.name].items():
+            used = [s for s in sides if any(side_key(s) in kept[e] for e in EDGES)]
+            per_state = {}
+            for s in used:
+                sk = side_key(s)
+                per_state[sk] = {
+                    f"{what}_{e}": [[meas[(c.name, inp, sk, si, li, o, e)][k] for li in range(len(c.loads))]
+                                    for si in range(len(c.slews))]
+                    for what, k in (("delay", 0), ("slew", 1), ("energy", 2)) for e in EDGES
+                    if sk in kept[e]}
             data[c.name]["arcs"][f"{inp}>{o}>{sense}"] = {
-                "input": inp, "output": o, "sense": sense, "sides": sides, "tables": tabs}
+                "input": inp, "output": o, "sense": sense, "sides": used,
+                "kept": {e: [json.loads(k) for k in kept[e]] for e in EDGES},
+                "tables": arc_tables(per_state, kept)}
     for c in cells.values():
         data[c.name]["slews"], data[c.name]["loads"] = list(c.slews), list(c.loads)
     return data

@@ -1,6 +1,5 @@
-"""bupal.spice and bupal.char, fast: a measure just past each limit fails, the slowest side state
-is picked in either order, a missing or garbled ngspice output fails, and an input no output
-depends on gets no arc (Bupal architecture, section 4; issue items 5 and 6)."""
+"""bupal.spice and bupal.char over stand-in runs and figures."""
+import json
 import math
 import os
 import re
@@ -13,8 +12,6 @@ from fakes import fake_ngspice as install_ngspice
 from bupal import char, liberty, spice
 from bupal.logic import CellLogic
 from bupal.spice import CharError
-
-# --- spice.cross -------------------------------------------------------------
 
 T = [0.0, 1.0, 2.0, 3.0, 4.0]
 RISE = [0.0, 0.3, 0.9, 1.2, 1.2]       # crosses 0.6 V rising at t = 1.5
@@ -65,8 +62,6 @@ def test_cross_before_after_not_returned():
         spice.cross(T, [0.0, 1.2, 1.2, 1.2, 1.2], 0.6, +1, after=0.7)
 
 
-# --- spice.integrate -----------------------------------------------------------
-
 TRI_T = [0.0, 0.5, 1.0, 1.5, 2.0]
 TRI_Y = [0.0, 1.0, 2.0, 1.0, 0.0]        # triangle, base 2, height 2: area 2
 
@@ -83,8 +78,6 @@ def test_integrate_window_outside_fails(t0, t1):
     with pytest.raises(CharError, match="integration window"):
         spice.integrate(TRI_T, TRI_Y, t0, t1)
 
-
-# --- spice.read_wrdata ---------------------------------------------------------
 
 GOOD = " time v(x) i(vdd)\n 0.0 0.0 -1e-12\n 1e-12 0.6 -2e-12\n"
 
@@ -120,8 +113,6 @@ def test_read_wrdata_fails(tmp_path, text, says):
         spice.read_wrdata(path)
 
 
-# --- spice.run over a stand-in ngspice -------------------------------------------
-
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """spice.run over a stand-in that prints a log, writes out.txt (or not) and exits with rc."""
@@ -136,7 +127,7 @@ def fake_ngspice(tmp_path, monkeypatch):
         else:
             (tmp_path / "fake.out").write_text(out)
             monkeypatch.setenv("FAKE_OUT", str(tmp_path / "fake.out"))
-        return spice.run("* stand-in deck\n.end\n", tmp_path / "run")
+        return spice.run_waves("* stand-in deck\n.end\n", tmp_path / "run")
     return run
 
 
@@ -167,10 +158,8 @@ def test_run_fails(fake_ngspice, log, out, rc, says):
 def test_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CharError, match="ngspice: not on PATH"):
-        spice.run("* deck\n.end\n", tmp_path / "run")
+        spice.run_waves("* deck\n.end\n", tmp_path / "run")
 
-
-# --- choose_states and pointwise_max ------------------------------------------------
 
 @pytest.mark.parametrize("keys, want", [
     ({"s0": 100.0, "s1": 50.0}, ["s0"]),              # slowest first
@@ -208,8 +197,6 @@ def test_pointwise_max():
     assert char.pointwise_max([b, a]) == want
     assert char.pointwise_max([a]) == a
 
-
-# --- an input no output depends on ------------------------------------------------------
 
 # C and C_N each drive a gate that no output sees; Y = A through two inverters
 UNUSED = {"inputs": {"A": "A_N", "C": "C_N"}, "outputs": {"Y": "A"}}
@@ -262,3 +249,74 @@ def test_unused_input_gets_no_arc(tmp_path, monkeypatch):
     assert len(re.findall(r'related_pin : "A(_N)?"', lib)) == 4   # timing and power, both rails
     print(f"\nunused input C of a stand-in cell, {TYP['name']}: arcs {list(data['arcs'])}; "
           f"C rise cap {data['caps']['C'][0] * 1e3:.3f} fF, no arc")
+
+
+# screening per output edge: C=0 rise 100 ps, fall 50 ps; C=1 rise 60 ps, fall 90 ps
+SLOW_RISE = {"rise": 0.100, "fall": 0.050}
+SLOW_FALL = {"rise": 0.060, "fall": 0.090}
+
+
+def test_choose_per_edge_keeps_each_edges_slowest():
+    for a, b in ((SLOW_RISE, SLOW_FALL), (SLOW_FALL, SLOW_RISE)):
+        kept = char.choose_per_edge({"c0": a, "c1": b})
+        assert kept == {"rise": ["c0" if a is SLOW_RISE else "c1"], "fall": ["c1" if a is SLOW_RISE else "c0"]}
+    assert char.choose_per_edge({"c0": SLOW_RISE, "c1": dict(SLOW_RISE)}) == {"rise": ["c0", "c1"], "fall": ["c0", "c1"]}
+    with pytest.raises(CharError):
+        char.choose_per_edge({"c0": SLOW_RISE, "c1": {"rise": 0.1}})
+
+
+def test_arc_tables_fails_on_a_state_not_measured():
+    with pytest.raises(CharError, match="no table"):
+        char.arc_tables({}, {"rise": ["c0"], "fall": ["c0"]})
+
+
+# Y = A & (B ^ C): A's arc has two side states of one sense, {B: 0, C: 1} and {B: 1, C: 0}
+PER_EDGE = {"inputs": {"A": "A_N", "B": "B_N", "C": "C_N"}, "outputs": {"Y": "A & (B ^ C)"}}
+
+
+@pytest.mark.parametrize("c0, c1", [(SLOW_RISE, SLOW_FALL), (SLOW_FALL, SLOW_RISE), (SLOW_RISE, SLOW_RISE)],
+                         ids=["slow-rise-first", "slow-fall-first", "equal"])
+def test_characterise_screens_per_output_edge(tmp_path, monkeypatch, c0, c1):
+    """The whole characteriser over stand-in figures: each edge's tables come from its own slowest
+    state, and the arc's when covers both."""
+    logic = CellLogic.from_dict(PER_EDGE)
+    monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace(GRID={"slew_ns": [0.08, 0.3], "load_pf": [0.01, 0.04]}))
+    monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: logic))
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "tst.spice").write_text(".subckt tst A A_N B B_N C C_N Y VDD VSS\n.ends tst\n")
+    figure = {json.dumps({"B": 1, "C": 0}): c0, json.dumps({"B": 0, "C": 1}): c1}
+    monkeypatch.setattr(char, "run_all", lambda jobs, workers: [None] * len(jobs))
+    monkeypatch.setattr(char, "measure_leak", lambda job, cols, cell: [(st, 1.0) for st in job["states"]])
+    monkeypatch.setattr(char, "measure_cap", lambda job, cols, cell: {p: (1e-3, 1e-3) for p in cell.rails(job["inp"])})
+
+    def edges(job, cols, cell):
+        out = {}
+        for m in job["copies"]:
+            sk = char.side_key(m["side"])
+            for e in char.EDGES:
+                d = figure.get(sk, {"rise": 0.01, "fall": 0.01})[e] if job["inp"] == "A" else 0.01
+                out[(sk, m["si"], m["li"], m["out"], e)] = (d, 0.02, 1e-3)
+        return out
+    monkeypatch.setattr(char, "measure_edges", edges)
+    arc = char.characterise(["tst"], TYP, tmp_path, workers=1)["tst"]["arcs"]["A>Y>positive"]
+    want = {e: max(c0[e], c1[e]) for e in char.EDGES}
+    assert arc["tables"]["delay_rise"] == [[want["rise"]] * 2] * 2
+    assert arc["tables"]["delay_fall"] == [[want["fall"]] * 2] * 2
+    assert sorted(map(char.side_key, arc["sides"])) == sorted(figure)
+
+
+@pytest.mark.parametrize("v, want, says", [
+    (0.01, 1, "settled at VSS (0.01 V) 2 ns after the edge; the logic expects VDD"),
+    (1.19, 0, "settled at VDD (1.19 V) 2 ns after the edge; the logic expects VSS"),
+    (0.6, 1, "stopped at 0.6 V, between the rails 2 ns after the edge; the logic expects VDD"),
+    (1.2 * 0.9 - 1e-4, 1, "between the rails"),
+    (1.2 * 0.1 + 1e-4, 0, "between the rails"),
+])
+def test_output_at_the_wrong_level_names_both_rails(v, want, says):
+    with pytest.raises(CharError, match=re.escape(says)):
+        char.settled("p0_X", "X", v, want, 1.2, 2.0, "run")
+
+
+def test_output_within_a_tenth_of_its_rail_passes():
+    char.settled("p0_X", "X", 1.2 * 0.9 + 1e-4, 1, 1.2, 2.0, "run")
+    char.settled("p0_X", "X", 1.2 * 0.1 - 1e-4, 0, 1.2, 2.0, "run")
