@@ -1,0 +1,146 @@
+Bupal review table
+==================
+
+One row for each finding of the Bupal design review (R1 to R13; N1 to N4 from its review of the
+plan's changes) and each case of the second review of the plan (S1 to S4, worked in the report
+"Review 2: shared driver on diffusion inputs, current through data pins"). "Step N" is Bupal
+architecture, section 14; "open" means the step that carries the fix has not landed. Severity is
+what the failing case does to the library's users or to CI. Stage times are in Bupal stage
+budget, measured figures in Bupal recorded figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 22 26 14
+
+   * - id
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run that covers it
+     - status
+   * - R1
+     - goals in bench form never resolve: every whole run ends in a goals error
+     - high
+     - goals name ``spec.ROW`` and ``CELL.area_um2``
+     - goals check of a whole ``signoff run``
+     - open: the chain figures come in step 13
+   * - R2
+     - the platform never reads ADDITIONAL_LIBS: synthesis stops at the first cpl_fa_1, OpenROAD has no arcs
+     - high
+     - ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS
+     - the block's synthesis and OpenROAD runs
+     - open: step 6
+   * - R3
+     - one static deck for 12 cells: one ngspice error voids every static row
+     - medium
+     - one ``static_CELL`` bench per cell
+     - spec rows ``static_CELL`` of a whole ``signoff run``; tests/test_static.py
+     - fixed for the three drawn cells (step 3)
+   * - R4
+     - repair_timing swaps A and B of a true-rail function: pairs illegal, sum wrong, routed LVS passes
+     - high
+     - Liberty functions over both rails with pair terms (bupal/logic.py)
+     - tests/test_logic.py (any two input pins swapped change some output); block function test with swapping on
+     - no-swap test in place (step 3); block test open (step 6)
+   * - R5
+     - all side states of cpl_cla4_1 on a 7x7 grid: about 113,000 transients a corner, hours on 2 cores
+     - high
+     - sensitising states, screening, per-cell grid, one transient a slew row with loads as copies
+     - side states: tests/test_logic.py (brute force, 2-bit carry look-ahead); screening: a stand-in cell in tests/test_char.py only
+     - open: no drawn cell has a timing group with more than one side state, so screening has run only on a stand-in in a unit test; step 4 shows it on cpl_fa_1
+   * - R6
+     - no stage budget: CI near 60 min on 2 cores, no stage to blame
+     - medium
+     - stage shares; stage times in the CI log; one thread per ngspice; DRC ``--mp 1``
+     - ``make test`` prints ``stage NAME: N s``; Bupal stage budget
+     - stage times printed (step 3); block stage not built; budget measured again at the end of issue 8
+   * - R7
+     - pin access as 168 OpenROAD runs: 8 to 11 min inside signoff
+     - medium
+     - one design with every placement, one pin_access
+     - test that one cell's counts agree placed alone
+     - open: step 7
+   * - R8
+     - a fault's patch re-runs characterisation and the block (24 to 46 min), or stops the build and counts as no catch
+     - medium
+     - per-cell Make targets; one ``fails`` a fault
+     - fault restorer_cut (``make cpl_xor2_1``, fails ``spec:static_cpl_xor2_1``), faults check of every whole run
+     - fixed for restorer_cut (step 3); fa_swapped_pair, cla4_swapped_gp with their cells (steps 4, 11)
+   * - R9
+     - issues too large to close; DRC is 85% of a loop evaluation
+     - low
+     - two-cell steps (Bupal architecture, section 14); one run_drc.py a loop batch
+     - sizing loop runs
+     - steps split; one DRC a batch open (step 5)
+   * - R10
+     - strips fail on density and latch-up, markers misattributed: no rule entry can pass
+     - medium
+     - pinned ``run_drc.py --no_density --mp 1``; legal mini-layouts; markers judged by box
+     - tests/test_strips.py (23 entries, at the value and 0.005 um below); tests/test_drcjudge.py
+     - fixed (step 2)
+   * - R11
+     - the loop dies on a restorer-off reject case; the worker count changes the chosen point
+     - medium
+     - three outcomes; fixed seeded batches; the same rounded values ranked and printed
+     - loop accept test: 1 and 3 workers byte-equal
+     - open: step 5
+   * - R12
+     - ideal sources on CPL inputs hide the pass network's charge; the loop favours devices a _1 stage cannot drive
+     - medium
+     - score in context; energy from every supply
+     - sizing loop context benches
+     - open: step 5
+   * - R13
+     - one listed miss makes pytest exit 1: CI red, signoff never runs whole
+     - high
+     - ``test:NODEID`` rows, xfail(strict), signoff always runs
+     - tests/test_conftest_xfail.py; tests/test_pending.py; ``make test`` runs every stage after a failure
+     - fixed (step 1)
+   * - S1
+     - B->X ignores the shared driver of A/A_N: one sg13g2_inv_1 per rail on 16 cells adds 287 to 382 ps (typ)
+     - high
+     - none built: shared-driver arcs, a derate and a fanout limit on diffusion pins
+     - study run ``shared_driver`` (report "Review 2", case 1)
+     - open; ``brief:review2:S1`` in signoff/pending
+   * - S2
+     - one input event's internal energy stored in each switching output's arc: a power tool counts it once per output
+     - medium
+     - each event's energy split among the outputs that switch (bupal/char.py, measure_edges)
+     - arcs check of a whole ``signoff run``: energy items, which sum the switching outputs, pass at both corners
+     - fixed
+   * - S3
+     - current through the data pins missing from VDD figures: static power 15% (typ) / 9% (slow) low, B-edge energy 13.5 to 15.7% low
+     - medium
+     - static benches (bupal/static.py) and the characteriser's leakage and energies count every source
+     - tests/test_static.py (bench against a single-copy ``.op``); arcs check leakage items; study run ``data_pin`` (report "Review 2", case 3)
+     - fixed
+   * - S4
+     - the block's function test compares with RTL of the same wiring: a crossed pair or a swapped G/P passes
+     - high
+     - compare with an independent behavioural model (``a + b``); fail on any x after reset
+     - block function test
+     - open: step 6; ``brief:review2:S4`` in signoff/pending
+   * - N1
+     - cpl_cla4_1: 1,088 sensitising states a corner, about 3.5 h on 2 cores against a 10 min share
+     - high
+     - side states over each output's support only; 5% rule among support states
+     - don't-care flip test (under 2 ps or 1%); budget projected again from the generator's counts
+     - open: step 4
+   * - N2
+     - ORFS fill leaves Activ and GatPoly below density: routed DRC fails
+     - high
+     - the kit's KLayout filler script on the final GDS
+     - routed DRC of a whole ``signoff run``
+     - open: step 6
+   * - N3
+     - a worst-arc loop score follows B->CO and rejects the wide carry pass device
+     - medium
+     - full adders scored on the ripple path B->CO + 6 x CI->CO + CI->S
+     - test: the chosen point's chain figure no worse than the start vector's
+     - open: step 5
+   * - N4
+     - a 0.57 um pin landing has no on-track Via1 at some Metal2 phases
+     - medium
+     - Metal1 landing at least 0.625 um; a second y position for the second access point
+     - geometry test: on-track Via1 positions per phase on every drawn pin
+     - open: step 4

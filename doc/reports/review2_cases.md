@@ -6,10 +6,10 @@ Accept: each case is shown or shown wrong by ngspice figures; the case 1 hand es
 
 Inputs, all runs: `build/extracted/cpl_xor2_1.spice` (Magic extraction by `signoff extract`, md5 a8aaad72, first written 2026-12-20 15:34 UTC at commit feefdb4; written again at the commit that adds this report with the same md5, and the study re-run there gave byte-equal figures): pass sg13_lv_nmos W = 0.5 um, restorer sg13_lv_pmos W = 0.3 um, output inverters Wn = 0.74 um / Wp = 1.12 um, L = 0.13 um. Kit models `.lib cornerMOSlv.lib mos_tt` (typ: 1.2 V, 25 C) and `mos_ss` (slow: 1.08 V, 125 C), ngspice-45, kit `.spiceinit`, PDK=ihp-sg13g2, one thread, one folder per run under `build/study/`. B and B_N: ideal straight ramps, 50 ps 20-80% (83.3 ps 0-100%), switched together. Each output X and X_N loaded with 5 fF.
 
-Command, both cases (about 50 s on one core):
+Command, both cases (the figures below were made at commit 4795ec9 by the runner of that commit, `bash benches/study_run.sh`; the runner is now `python -m bupal study`, and its run at the commit that replaced it gave the same figures to the printed digits, 100 s on one core for case 1):
 
 ```
-bash benches/study_run.sh            # or: shared_driver | data_pin
+python -m bupal study            # or: shared_driver | data_pin
 ```
 
 It writes `build/study/{shared_driver,data_pin_current_typ,data_pin_current_slow}/figures.txt` and fails with one line when ngspice exits non-zero or any figure the deck echoes is missing or not a number.
@@ -36,6 +36,8 @@ B->X delay, ps (typ):
 | 0 | 16 | fall | 131.9 | 418.8 | 286.9 | 217.5 |
 
 The ideal-source delay does not move with N (same figure at N = 1, 4, 16), as expected of an ideal source.
+
+Second figure for the ideal-source delay: the characteriser's Liberty (build/lib/bupal_typ_1p20V_25C.lib at commit cfd46ef, B -> X tables interpolated bilinearly to 50 ps and 5 fF) gives A = 1: rise 81.8 ps, fall 132.9 ps; A = 0: rise 79.9 ps, fall 130.9 ps, within 1.3% of column (a); the other edge differs by 60%.
 
 Driver rails during the B rise edge, N = 16, inv_1: A = 1: A falls to 0.31 V, A_N rises to 0.48 V. A = 0: A_N falls to 0.54 V, A rises to 0.48 V. Both rails meet near mid-supply for the length of the edge.
 
@@ -82,7 +84,7 @@ One B rise edge, charge delivered in fC (negative: taken), energy in fJ (sources
 
 "High data pin share" is Q(A or A_N at VDD) / (that + Q VDD). Q VDD includes the 5 fF output that rises (6.0 fC typ, 5.4 fC slow).
 
-Verdict: the case holds. The input sources deliver 14.8% (typ) and 8.9% (slow) of the worst-state static power, so leakage counted from VDD alone reads 15% / 9% low; and the low data pin takes 51% / 33% of VDD's static current, so leakage counted at VSS reads lower still. On a B edge the high data pin supplies 13.7 to 15.9% of the charge drawn from high-level sources and 13.5 to 15.7% of the energy, and the low data pin takes 55 to 59% of the charge VDD gives. For a datapath user this is sizeable: the energy is billed to whichever cell drives A/A_N, whose own Liberty power does not contain it, so leakage and internal power of the CPL cells must be counted over every source in the bench, as the sizing loop already does (Bupal architecture, section 5), and not from VDD alone.
+Verdict: the case holds. The input sources deliver 14.8% (typ) and 8.9% (slow) of the worst-state static power, so leakage counted from VDD alone reads 15% / 9% low; and the low data pin takes 51% / 33% of VDD's static current, so leakage counted at VSS reads lower still. On a B edge the high data pin supplies 13.7 to 15.9% of the charge drawn from high-level sources and 13.5 to 15.7% of the energy, and the low data pin takes 55 to 59% of the charge VDD gives. For a datapath user this is sizeable: the energy is billed to whichever cell drives A/A_N, whose own Liberty power does not contain it, so leakage and internal power of the CPL cells must be counted over every source in the bench, not from VDD alone. The sizing loop (Bupal architecture, section 5; step 5 of section 14) is planned to score in context, with energy from every supply in its bench; it does not exist yet.
 
 Not simulated: B falling, A or A_N switching (the data pins' own edges); real drivers on the pins (ideal sources here, so the charge is what the pins ask, not what a driver gives); corners other than typ and slow; other cells.
 

@@ -1,0 +1,72 @@
+# Bupal stage budget
+
+Use case: know whether `make test` fits CI's 60 minutes on a 2-core machine, stage by stage, and
+whether the characterise share still holds once cpl_fa_1 and cpl_cla4_1 are drawn. Shares are
+Bupal architecture, section 11's, in minutes.
+
+Accept: every stage inside its share on 2 cores (`taskset -c 0,1`); each figure names the run that
+made it (commit, cores, clean clone or work tree).
+
+## Stage wall times
+
+Seconds, as each stage prints `stage NAME: N s`; "-": not in that run's record.
+
+| stage | share (min) | A: 2 cores, cfd46ef | B: 8 cores, cfd46ef | C: 2 cores, 2839467 | D: 8 cores, 2839467 |
+|---|---|---|---|---|---|
+| build (layout, schematic, LEF, `signoff extract`) | 1 | - | 7 | 3 | 3 |
+| characterise (both corners) | 10 | 121 | 40 | 45 | 15 |
+| views (Verilog) | 1 | - | 0 | 1 | 0 |
+| variant (8 test vectors, drc and lvs) | in slack | 169 | 120 | 61 | 44 |
+| block | 9 | not built | not built | not built | not built |
+| pytest | 6 | - | - | 21 | 21 |
+| signoff, whole, with the one fault (restorer_cut) | 20 | - | - | 20 | 8 |
+| total | 60 | 434 | - | 158 (with installs) | 99 (with installs) |
+
+Runs:
+
+- A: clean clone, `taskset -c 0,1`, commit cfd46ef, as filed in issue 8.
+- B: `make test` in the work tree (not a clean clone), 8 cores, commit cfd46ef.
+- C: `bash .ci/run` on a clean clone with the sign-off folder beside it, `taskset -c 0,1`, commit 2839467.
+- D: as C on 8 cores, commit 2839467.
+
+Between 2839467 and cfd46ef no deck, grid or stage changed (the diff moves two readers into
+bupal/spice.py and edits the budget text), yet characterise reads 2.7x longer at cfd46ef on
+2 cores (121 s against 45 s) and on 8 cores (40 s against 15 s), and variant 2.8x on 2 cores.
+The cause has not been measured.
+
+## Measured again at the end of issue 8
+
+Run: clean clone, `taskset -c 0,1`, commit (to be filled) — not run yet.
+
+| stage | share (min) | 2 cores (s) |
+|---|---|---|
+| build | 1 | not run yet |
+| characterise | 10 | not run yet |
+| views | 1 | not run yet |
+| variant | in slack | not run yet |
+| block | 9 | not built |
+| pytest | 6 | not run yet |
+| signoff, whole, with faults | 20 | not run yet |
+| total | 60 | not run yet |
+
+## Characterise projection for cpl_fa_1 and cpl_cla4_1
+
+Per-row cost from run E: characterise 48 s on 2 cores (`bash .ci/run`, clean clone,
+`taskset -c 0,1`, commit 603aa58) for 5,100 device-copy-rows (each slew row of a transient times
+its copies times the devices of the cell: cpl_xor2_1 200 copy-rows of 10 devices at each corner,
+cpl_s2d_1 50 of 8, cpl_d2s_1 25 of 6), i.e. 0.019 CPU-s per device-copy-row. The decks and grids
+are the same at cfd46ef, where run A took 121 s for the same rows: 0.047 CPU-s per
+device-copy-row. Both bases are shown.
+
+| cell | assumed | device-copy-rows (both corners) | 2 cores, run E basis | 2 cores, run A basis |
+|---|---|---|---|---|
+| cpl_fa_1 | 30 devices; 3 inputs x 2 to 4 tabulated side states x 5 slews; 5 loads x 4 outputs a row | 36,000 to 72,000 | 5.6 to 11.3 min | 14.2 to 28.5 min |
+| cpl_cla4_1 | 70 devices; 9 inputs x about 8 tabulated side states x 5 slews; 5 loads x 8 outputs a row | about 2,000,000 | about 5.2 h | about 13.2 h |
+
+What brings them inside the share, to be built before cpl_fa_1 (step 4 of Bupal architecture,
+section 14): one copy per load with every output loaded, not one per load and output
+(cpl_fa_1 / 4, cpl_cla4_1 / 8); a row only for the outputs whose timing group chose that side
+state; a 4 x 4 grid where the tables bend little (/ 1.56). With these, cpl_fa_1 projects to 0.9
+to 1.8 min (run E basis) or 2.3 to 4.6 min (run A basis), and cpl_cla4_1 to about 25 min (run E)
+or about 63 min (run A) on 2 cores, over the 10-minute share on either basis: cpl_cla4_1 also
+needs its side states enumerated over each output's support only (Bupal design review, N1).
