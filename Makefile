@@ -1,13 +1,18 @@
-# Bupal: `make` builds every cell that has a folder: layout, schematic and LEF, the
-# extracted netlist, Liberty at the locked corners and Verilog; `make test` runs the CI
-# stages (Bupal architecture, section 11); `make views` copies the built views into
-# views/ to be committed.
+# make: every cell with a folder, its extraction, liberty and verilog
+# make test: the ci stages; make views: built views into views/
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export OMP_NUM_THREADS := 1
 
-CELLS := $(patsubst cells/%/recipe.py,%,$(wildcard cells/*/recipe.py))
-PKG := $(wildcard bupal/*.py)
+RECIPES := $(wildcard cells/*/recipe.py)
+CELLS := $(patsubst cells/%/recipe.py,%,$(RECIPES))
+# python -m bupal, with cli's top-level imports
+CLI := $(addprefix bupal/,__init__.py __main__.py cli.py cdl.py lef.py sizing.py template.py \
+  draw.py errors.py recipes.py rules.py)
+# recipes import blocks
+GEN := $(CLI) bupal/blocks.py
+CHAR := $(CLI) bupal/blocks.py bupal/char.py bupal/liberty.py bupal/spice.py bupal/logic.py
+VIEWS := $(CLI) bupal/blocks.py bupal/verilog.py bupal/libread.py bupal/spice.py bupal/logic.py
 views = build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef
 
 .DELETE_ON_ERROR:
@@ -26,40 +31,38 @@ lib: $(LIBS)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 verilog: $(VERILOG)
 
-# The netlist with parasitics that the characteriser and signoff simulate.
+# extracted netlists
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	rm -f $@
 	signoff extract signoff/bupal.toml $*
 
-# One characteriser run for every corner: its ngspice decks share one worker pool.
-$(LIBS) &: $(NETS) $(CELLS:%=build/lef/%.lef) $(PKG) $(wildcard cells/*/recipe.py)
+# one run, every corner
+$(LIBS) &: $(NETS) $(CELLS:%=build/lef/%.lef) $(CHAR) $(RECIPES)
 	rm -f $(LIBS)
 	$(PYTHON) -m bupal char $(CELLS)
 
-$(VERILOG) &: $(foreach c,$(CELLS),cells/$(c)/$(c).v) $(LIBS) $(PKG)
+# verilog views
+$(VERILOG) &: $(foreach c,$(CELLS),cells/$(c)/$(c).v) $(LIBS) $(VIEWS) $(RECIPES)
 	rm -f $(VERILOG)
 	$(PYTHON) -m bupal views --out build
 
-# The committed views (Bupal architecture, section 9); signoff's rebuilt check compares them.
+# committed views
 views: $(LIBS) verilog cells
 	mkdir -p views/lib views/lef views/verilog
 	cp $(LIBS) views/lib/
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
 	cp $(VERILOG) views/verilog/
 
-# One grouped rule per cell: one generator run writes all three views; old views go first, so
-# a failed run leaves none for signoff to judge. `make CELL` remakes one cell alone, as a
-# fault's build does (Bupal design review, R8).
+# one rule per cell, as a fault's build uses
 define cell_rule
-$(call views,$(1)) &: $(filter-out %/__pycache__,$(wildcard cells/$(1)/*)) tech/rules.toml $(PKG)
+$(call views,$(1)) &: $(filter-out %/__pycache__,$(wildcard cells/$(1)/*)) tech/rules.toml $(GEN)
 	rm -f $(call views,$(1))
 	$$(PYTHON) -m bupal gen $(1) --out build
 $(1): $(call views,$(1))
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rule,$(c))))
 
-# Stages build, characterise, views, variant, pytest, signoff; each runs whatever an
-# earlier one did.
+# ci stages
 test:
 	@PYTHON='$(PYTHON)' bash .ci/stages
 

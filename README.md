@@ -8,8 +8,8 @@ that abut sg13g2_stdcell, for a DSP datapath that needs faster adders than the k
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 
-Tools on PATH: KLayout, Magic, Netgen, ngspice, and the sign-off command `signoff`; the IHP SG13G2
-kit under `$PDK_ROOT`.
+Tools on PATH: KLayout, Magic, Netgen, ngspice, Icarus Verilog (`iverilog`, with `vvp`), and the
+sign-off command `signoff`; the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Cells
 
