@@ -29,7 +29,6 @@ class Builder:
         self.cell.shapes(self.li[layer]).insert(
             kdb.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    # --- frame -----------------------------------------------------------
     def frame(self, width):
         """prBoundary, Metal1 rails, ptap and ntap strips, NWell and pSD."""
         r, h = self.r, self.r.t("height")
@@ -49,7 +48,6 @@ class Builder:
         self.rect("pSD", -ps, -half, width + ps, half)
         self.rect("pSD", -ps, r.t("psd_pmos_bottom"), width + ps, r.t("psd_pmos_top"))
 
-    # --- devices ---------------------------------------------------------
     def contacts(self, x, ylo, yhi, clo=None):
         """A column of contacts centred on x inside diffusion [ylo, yhi],
         none below clo."""

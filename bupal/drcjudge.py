@@ -79,7 +79,6 @@ class Run:
         return rc
 
 
-# --- reports ---------------------------------------------------------------
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PT = rf"({NUM}),({NUM})"
 EDGE = rf"\({PT};{PT}\)"
@@ -160,7 +159,6 @@ def read_markers(run_dir, top):
     return [m for p in reports for m in read_report(p, top)]
 
 
-# --- verdicts ----------------------------------------------------------------
 def inside(inner, outer):
     return (inner[0] >= outer[0] - EPS and inner[1] >= outer[1] - EPS
             and inner[2] <= outer[2] + EPS and inner[3] <= outer[3] + EPS)

@@ -23,8 +23,6 @@ TOKEN = re.compile(r"\w+|\S")
 NAME = re.compile(r"[A-Za-z_]\w*\Z")
 
 
-# --- expressions -----------------------------------------------------------
-
 def parse(text):
     """Tree of text: a name, 0, 1, ("!", a) or (op, a, b) with op one of & | ^."""
     if not isinstance(text, str):
@@ -130,8 +128,6 @@ def _table(tree, variables):
     return _value(tree, dict(zip(variables, masks)), full)
 
 
-# --- Quine-McCluskey ---------------------------------------------------------
-
 def _primes(ones, k):
     """Prime implicants (value, don't-care mask) of the minterm set ones over k variables."""
     level, primes = {(m, 0) for m in ones}, set()
@@ -164,8 +160,6 @@ def _cover(ones, primes):
         left -= covers[best]
     return chosen
 
-
-# --- cells -------------------------------------------------------------------
 
 class Side(NamedTuple):
     """A sensitising side state {logical input: 0/1} and the output's sense when the input rises."""
@@ -221,8 +215,6 @@ class CellLogic:
             raise LogicError(f"{source}: missing")
         return cls.from_dict(recipe.LOGIC, source)
 
-    # --- states ---
-
     def _assignment(self, t):
         k = len(self.inputs)
         return {x: t >> (k - 1 - i) & 1 for i, x in enumerate(self.inputs)}
@@ -244,8 +236,6 @@ class CellLogic:
     def states(self):
         """Every legal input state {pin: 0/1}, the first logical input the most significant."""
         return [self.physical(self._assignment(t)) for t in range(1 << len(self.inputs))]
-
-    # --- arcs ---
 
     def sensitising(self, logical_input, output):
         """Side states under which output depends on logical_input, each with its sense."""
@@ -278,8 +268,6 @@ class CellLogic:
                 terms.append((x if v else f"!{x}") + (f"&{'!' if v else ''}{xn}" if xn else ""))
         return "&".join(terms) or None
 
-    # --- Liberty ---
-
     def _literal(self, x, v):
         if v:
             return x
@@ -307,8 +295,6 @@ class CellLogic:
         if pairs and len(terms) > 1:
             total = f"({total})"
         return " & ".join([total] + pairs)
-
-    # --- pin swaps ---
 
     def _pin(self, p):
         if isinstance(p, int) and not isinstance(p, bool) and 0 <= p < len(self.pins):

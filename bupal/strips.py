@@ -38,7 +38,6 @@ def two_contacts(r):
     return 2 * r.cont_size + r.cont_space + 2 * r.act_cont_encl
 
 
-# --- shared test devices ---------------------------------------------------
 def mos(b, x, y, w=None, l=None, endcap=None, f=None, gates=1, gate_space=None):
     """A MOS with contacted source and drain, Activ from x, y; returns (xs, xd, gate lefts, right)."""
     r = b.r
@@ -109,7 +108,6 @@ def poly_contact_mos(b, x, y, cont_gap, encl):
     return right
 
 
-# --- one function per entry: draw(b, r, below), frame coordinates --------
 def s_act_width(b, r, below):
     y = levels(r, 0).n_bot  # pass_w moves no device band
     b.rect("Activ", margin(r), y, margin(r) + FREE_LENGTH, y + value(r, "act_width", below))
@@ -247,7 +245,6 @@ def s_psd_pact_encl(b, r, below):
 STRIPS = {name[2:]: f for name, f in dict(globals()).items() if name.startswith("s_") and callable(f)}
 
 
-# --- strips of one sense ---------------------------------------------------
 def draw_strip(r, name, below):
     """One strip's Builder: its test geometry inside a frame of whole sites."""
     if name not in STRIPS:

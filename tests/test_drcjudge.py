@@ -79,7 +79,6 @@ def judge(d, below=True, boxes=BOXES, rc=None):
 GATE_A = "edge-pair: (0.405,0.3;0.405,1.3)|(0.53,1.3;0.53,0.3)"
 
 
-# --- assignment by box -----------------------------------------------------
 def test_named_rule_inside_its_box_passes(tmp_path):
     v = judge(run_dir(tmp_path, report([item("Gat.a", GATE_A), item("Gat.a1", GATE_A)])))
     assert v["gate_length"].ok, v["gate_length"].line
@@ -115,7 +114,6 @@ def test_marker_across_a_box_edge_is_an_error(tmp_path):
         judge(d)
 
 
-# --- verdicts ---------------------------------------------------------------
 def test_below_with_only_another_rule_fails(tmp_path):
     v = judge(run_dir(tmp_path, report([item("Gat.d", GATE_A)])))
     assert not v["gate_length"].ok
@@ -145,7 +143,6 @@ def test_at_value_clean(tmp_path):
     assert all(x.ok for x in v.values())
 
 
-# --- reports that cannot be judged ---------------------------------------
 def test_missing_report_fails(tmp_path):
     with pytest.raises(DrcError, match="no .lyrdb report"):
         judge(run_dir(tmp_path))
@@ -218,7 +215,6 @@ def test_clean_exit_with_markers_fails(tmp_path):
         judge(run_dir(tmp_path, report([item("Gat.a", GATE_A)])), rc=0)
 
 
-# --- runs that cannot start or end -----------------------------------------
 def fake_script(tmp_path, body):
     path = tmp_path / "run_drc.py"
     path.write_text(textwrap.dedent(body))

@@ -29,8 +29,6 @@ def test_cells_found():
     assert {"cpl_xor2_1", "cpl_s2d_1", "cpl_d2s_1"} <= set(CELLS)
 
 
-# --- expressions -----------------------------------------------------------
-
 @pytest.mark.parametrize("text, levels, want", [
     ("A ^ B", {"A": 1, "B": 0}, 1),
     ("!(A ^ B)", {"A": 1, "B": 0}, 0),
@@ -69,8 +67,6 @@ def test_bad_logic_table_fails(logic):
         CellLogic.from_dict(logic)
 
 
-# --- states ------------------------------------------------------------------
-
 def test_states_xor2():
     xor2 = CellLogic.from_recipe("cpl_xor2_1")
     assert xor2.legal() == "(A ^ A_N) & (B ^ B_N)"
@@ -95,8 +91,6 @@ def test_when():
     with pytest.raises(ValueError):
         xor2.when({"A_N": 1})
 
-
-# --- sensitising side states -------------------------------------------------
 
 def brute_force(logic, x, out):
     """Flip x under every assignment of the other inputs; keep those where the output moves."""
@@ -126,8 +120,6 @@ def test_sensitising_against_brute_force_cla2():
     assert all(s.sense == "negative" for s in logic.sensitising("G1", "C2_N"))
 
 
-# --- Liberty functions ------------------------------------------------------
-
 def test_liberty_function_xor2_form():
     xor2 = CellLogic.from_recipe("cpl_xor2_1")
     assert xor2.liberty_function("X") == "(A&B_N | A_N&B) & (A^A_N) & (B^B_N)"
@@ -144,8 +136,6 @@ def test_liberty_function_equals_logic(logic):
             want = evaluate(expr, {x: pins[x] for x in logic.inputs}) if legal else 0
             assert evaluate(lib, pins) == want, (out, lib, pins)
 
-
-# --- pin swaps ---------------------------------------------------------------
 
 @pytest.mark.parametrize("logic", logics(), ids=lambda lg: lg.source.split()[0])
 def test_no_swap_keeps_functions(logic):

@@ -43,7 +43,6 @@ def draw(b, s):
     for key in ("inv_wn", "pd_w"):
         above(key, s[key], L.n_top_max - L.n_bot, "NW.d, pSD.j")
 
-    # --- x places, c0 = 0 --------------------------------------------------
     e_inv = max(edge(r, wn, pw), edge(r, wp, rw))   # inverter gate beside c0
     e0 = max(edge(r, pw, wn), edge(r, rw, wp))      # N1/P1 gate beside c0
     cols, gates = [0], []
@@ -59,7 +58,6 @@ def draw(b, s):
     x_qn = c2 + cf - r.poly_space - pp
     c3 = c2 + cf + lp + cf
 
-    # --- nMOS row ----------------------------------------------------------
     n_bot = L.n_bot
     n_c0 = n_bot + max(wn, pw)
     b.rect("Activ", cols[-1] - ext, n_bot, ext, n_bot + wn)
@@ -79,7 +77,6 @@ def draw(b, s):
     if y_a + pp + r.poly_space > p_bot - r.poly_endcap:
         raise BupalError(f"entry pd_w = {pw / 1000} um: the A pad comes within Gat.b of P2's gate end")
 
-    # --- pMOS row ----------------------------------------------------------
     p_c0 = p_bot + max(wp, rw)
     p_rest = p_bot + rw
     y1 = p_rest + cnt_e
@@ -100,7 +97,6 @@ def draw(b, s):
     b.vwire(c1, q_lo, q_hi)
     b.vwire(c2, qn_lo, qn_hi)
 
-    # --- output inverter -----------------------------------------------------
     outs = []
     for i, x in enumerate(cols[1:], start=1):
         if i % 2:   # drain: Y from nMOS to pMOS
@@ -116,7 +112,6 @@ def draw(b, s):
     for g in gates:
         b.poly(g, n_bot - r.poly_endcap, p_bot + wp + r.poly_endcap)
 
-    # --- GatPoly -----------------------------------------------------------
     # N1 (A_N): up to its pad beside c0; the pad spans to the gate, no notch.
     b.rect("GatPoly", e0, n_bot - r.poly_endcap, e0 + gl, y_an)
     b.rect("GatPoly", x_an - pp, y_an - pp, e0 + gl, y_an + pp)
@@ -137,7 +132,6 @@ def draw(b, s):
     b.rect("GatPoly", c1, y2 - g2, xg + rl, y2 + g2)
     b.poly_contact(c1, y2)
 
-    # --- pins --------------------------------------------------------------
     # Input pins: from the pad up to M1.b below the VDD column over it.
     pins = {
         "A_N": (x_an - mp, y_an - mp, x_an + mp, vdd0 - r.m1_space),
