@@ -1,6 +1,3 @@
-# make: every cell with a folder, its extraction, liberty and verilog
-# make test: the ci stages; make views: built views into views/
-
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export OMP_NUM_THREADS := 1
 

@@ -1,12 +1,4 @@
-"""The kit's DRC on the rule-table strips, judged strip by strip (Bupal architecture, section 2a).
-
-One pinned run_drc.py run per GDS; every .lyrdb report in its run dir is read
-(KLayout report database XML); each marker is assigned to the strip whose box
-holds it. At the value a strip passes with no marker; one step below, with its
-entry's kit rule among its markers. Whatever cannot be judged raises DrcError
-with one line: a missing tool, a run that never ends or writes no report, an
-unparsed report or value, a marker in no strip's box.
-"""
+"""The kit's DRC on the rule-table strips, judged strip by strip from the markers in each strip's box."""
 import os
 import re
 import signal

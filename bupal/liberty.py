@@ -1,10 +1,4 @@
-"""Liberty of one corner from the characteriser's figures (architecture sections 4, 9).
-
-Units as the kit's Liberty: ns, pF, V, pW, with energies in pJ; thresholds
-50% for delay and 20-80% for slew. Every physical pin of a pair has its
-arcs (the complement pin with the opposite sense, the same tables), and each
-output's function is written over both rails with the pair terms.
-"""
+"""Liberty of one corner from the characteriser's figures, in the kit Liberty's units."""
 import re
 from pathlib import Path
 
@@ -111,6 +105,7 @@ def cell_lines(name, d, logic, lef_path, tname):
             whens = [logic.when(s) for s in arc["sides"]]
             when = " | ".join(f"({w})" for w in whens) if len(whens) > 1 else whens[0]
             t = arc["tables"]
+            # the complement pin: same tables, opposite sense
             for pin, sense in ((arc["input"], arc["sense"]), (logic.complement[arc["input"]], FLIP[arc["sense"]])):
                 if not pin:
                     continue

@@ -1,8 +1,4 @@
-"""Liberty reader for the project's own files (bupal/liberty.py writes them):
-library, cells, pins, timing groups (related_pin, timing_sense, timing_type,
-when) and their cell_rise / cell_fall tables. Anything it cannot read stops
-with one line naming the file and the line; nothing is guessed.
-"""
+"""Liberty reader for the files bupal/liberty.py writes: cells, pins, timing groups, delay tables."""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,13 +1,4 @@
-"""Cell logic from a recipe's LOGIC: legal states, sensitising side states, two-rail
-Liberty functions and the pin-swap check (architecture sections 1 and 4; design
-review R4, R5). Pure Python: no ngspice, no KLayout.
-
-Expressions: identifiers, 0, 1, ! & | ^ and parentheses, read as Liberty and
-signoff read them: ! binds tightest, then ^, then &, then |.
-Truth tables are Python ints, bit t set where assignment t gives 1; in
-assignment t the first variable is the most significant bit, so t counts the
-states in a fixed order.
-"""
+"""Cell logic from a recipe's LOGIC: legal states, side states, two-rail Liberty functions, pin swaps."""
 import functools
 import re
 from typing import NamedTuple
@@ -71,6 +62,7 @@ def _parse(text):
             return tree
         return level
 
+    # precedence as Liberty and signoff read it: ! then ^ then & then |
     either = chain("|", chain("&", chain("^", atom)))
     tree = either()
     if pos < len(tokens):
@@ -124,6 +116,7 @@ def _masks(n):
 
 
 def _table(tree, variables):
+    """Truth table as an int: bit t set where assignment t gives 1."""
     full, masks = _masks(len(variables))
     return _value(tree, dict(zip(variables, masks)), full)
 

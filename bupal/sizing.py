@@ -1,16 +1,11 @@
-"""Sizing vectors (cells/NAME/sizing.toml): read, snap-checked, bounded.
-
-A vector is judged before anything is drawn: every length on the 0.005 um
-grid, every width at or above the rule that bounds it, every count whole.
-"""
+"""Sizing vectors (cells/NAME/sizing.toml): read, grid-checked and bounded before anything is drawn."""
 import tomllib
 from pathlib import Path
 
 from .errors import BupalError
 from .rules import nm
 
-# Kinds of vector entry a recipe declares (PARAMS = {key: kind}), and the
-# rule entries whose sum is the least legal value of a length.
+# least legal value of each length kind: the sum of these rule entries
 LEAST = {
     "width": ("cont_size", "act_cont_encl", "act_cont_encl"),  # one contact across
     "length": ("gate_length",),

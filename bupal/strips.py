@@ -1,11 +1,4 @@
-"""Rule-table strips (Bupal architecture, section 2a; design review, R10).
-
-For every entry of tech/rules.toml one strip: a legal mini-layout inside a
-template frame (Builder.frame) with the entry's test geometry at the value, or
-one grid step below it. All strips of one sense go in one GDS with one flat
-top cell; layout() and write() give each strip's box in um, in which its DRC
-markers are judged (bupal/drcjudge.py). Lengths are in nm, from bupal.rules.Rules.
-"""
+"""Rule-table strips: per tech/rules.toml entry a legal mini-layout at its value or one grid step below."""
 import klayout.db as kdb
 
 from .blocks import levels
@@ -13,7 +6,7 @@ from .draw import LAYERS, Builder
 from .errors import BupalError
 from .rules import DBU
 
-# Free extents of the test geometry: lengths that no rule of the table sets.
+# free extents of the test geometry: lengths no rule of the table sets
 FREE_LENGTH = 1000  # nm: a floating Activ or Metal1 line, long enough for Act.d and M1.d
 M1E_WIDE = 400      # nm: the wide line of M1.e, above the kit's 0.3 um width condition
 M1E_RUN = 1500      # nm: M1.e's parallel run, above the kit's 1.0 um run condition

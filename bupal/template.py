@@ -1,9 +1,4 @@
-"""The row template as the kit draws it, read from the kit's files.
-
-Nothing is copied: the kit's sg13g2_stdcell LEF and GDS are read at run
-time, and the values that the generator takes from tech/rules.toml
-[template] are compared with them (tests/test_template.py).
-"""
+"""The row template as the kit draws it, read from sg13g2_stdcell's LEF and GDS at run time."""
 import os
 import re
 from pathlib import Path

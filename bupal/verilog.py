@@ -1,10 +1,4 @@
-"""Verilog views: each cell's model, cells/CELL/CELL.v, with a specify block of
-path delays from the typical corner's Liberty, written to OUT/verilog/CELL.v.
-
-One path for every input pin and output pin with a timing arc (A and A_N are
-separate pins); the delay is cell_rise / cell_fall at table point REF, the
-largest over an arc's timing groups (an XOR input has one per side state).
-"""
+"""Verilog views: each cell's model with a specify block of delays from the typical Liberty."""
 import os
 import re
 from pathlib import Path
@@ -15,8 +9,8 @@ from .errors import BupalError
 from .logic import CellLogic
 from .rules import ROOT
 
-# specify delays at (index_1, index_2): input slew 0.3 ns, load 0.04 pF, the grid centre, since
-# signoff's liberty check wants each delay inside its tables' range at every corner
+# table point (index_1, index_2): 0.3 ns, 0.04 pF, the grid centre; signoff wants each
+# specify delay inside its arc's table range at every corner
 REF = (2, 2)
 TYPICAL = "typ_1p20V_25C"
 KINDS = ("cell_rise", "cell_fall")
@@ -58,7 +52,7 @@ def groups(lib, cell, inp, out):
 
 
 def delays(typ, cell, arcs):
-    """{(inp, out): (rise, fall)} in ns at REF, the largest over the arc's timing groups."""
+    """{(inp, out): (rise, fall)} in ns at REF, the largest over the arc's timing groups (one per side state)."""
     if cell not in typ.cells:
         raise BupalError(f"{typ.path}: no cell {cell}")
     got = {}

@@ -1,5 +1,4 @@
-"""Each test:NODEID row of signoff/pending marks that case xfail(strict): a listed failure
-keeps pytest green, a listed case that passes fails as stale (Bupal design review, R13)."""
+"""Each test:NODEID row of signoff/pending marks its case xfail(strict): a listed case that passes fails as stale."""
 import sys
 from pathlib import Path
 

@@ -1,8 +1,4 @@
-"""signoff/pending: one row a line, KEY then its reason; '#' comments and blank lines ignored.
-
-Keys: bupal:CHECK or bupal:CHECK:ITEM (signoff's own, * allowed in the item),
-brief:WHAT (the brief, not built yet), test:NODEID (an own pytest case that fails).
-"""
+"""Reader of signoff/pending: rows KEY REASON, keys bupal:CHECK[:ITEM], brief:WHAT or test:NODEID."""
 from fnmatch import fnmatchcase
 from pathlib import Path
 

@@ -1,5 +1,4 @@
-"""Bad input stops `python -m bupal gen` with one line and no partial output
-(architecture section 13). Each case runs on a copy of the project."""
+"""Bad input stops `python -m bupal gen` with one line and no partial output; each case on a copy of the project."""
 import os
 import shutil
 import subprocess
@@ -50,8 +49,7 @@ def test_good_vector_builds(proj):
     assert sorted(f.name for f in built) == ["cpl_xor2_1.cdl", "cpl_xor2_1.gds", "cpl_xor2_1.lef"]
 
 
-# (edit of the vector, words of the one error line; None: the vector builds).
-# Each limit once just past it and once at it.
+# (old text, new text, words of the error line or None: it builds); each limit just past and at
 VECTORS = {
     "off_grid": ("pass_w = 0.50 ", "pass_w = 0.503", ("pass_w", "0.503", "grid")),
     "below_rule": ("inv_wn = 0.74", "inv_wn = 0.295", ("inv_wn", "below the limit 0.3", "Cnt.a")),

@@ -1,5 +1,4 @@
-"""tests/conftest.py in a scratch project: a listed failure passes, an unlisted one fails,
-a listed case that passes fails as stale, and so does a row naming no case (design review, R13)."""
+"""tests/conftest.py in a scratch project: only a listed failure passes; stale or garbled rows fail."""
 import os
 import shutil
 import subprocess

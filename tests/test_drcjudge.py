@@ -1,8 +1,4 @@
-"""The strip judge on small fake run dirs (no DRC run).
-
-Reports are written as run_drc.py writes them: KLayout report database XML,
-categories quoted in items ('Gat.a'), values in um ('edge-pair: (..)|(..)').
-"""
+"""The strip judge on small fake run dirs, reports in run_drc.py's .lyrdb form (no DRC run)."""
 import textwrap
 
 import pytest

@@ -1,6 +1,4 @@
-"""bupal.logic: expressions, legal states, sensitising side states against brute
-force, two-rail Liberty functions and the pin-swap check (architecture sections 1
-and 4; Bupal design review, R4 and R5)."""
+"""bupal.logic: expressions, legal states, side states against brute force, Liberty functions, pin swaps."""
 import itertools
 import tomllib
 from pathlib import Path
@@ -12,7 +10,7 @@ from bupal.logic import CellLogic, evaluate
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(p.parent.name for p in (ROOT / "cells").glob("*/recipe.py"))
 CLA2 = ROOT / "tests" / "cases" / "cla2_logic.toml"
-# X = A^B over the true rails only: the form that lets repair_timing swap A and B.
+# X = A^B over the true rails only: the form that lets repair_timing swap A and B
 TRUE_RAIL = {"inputs": {"A": "A_N", "B": "B_N"}, "outputs": {"X": "A ^ B", "X_N": "!(A ^ B)"}}
 
 
@@ -114,7 +112,7 @@ def test_sensitising_against_brute_force_cla2():
             assert set(got) == brute_force(logic, x, out), (x, out)
             total += len(got)
     assert total > 0
-    # CI reaches C1 only through P0 = 1, G0 = 0; G1, P1 are free.
+    # CI reaches C1 only through P0 = 1, G0 = 0; G1, P1 are free
     ci = logic.sensitising("CI", "C1")
     assert len(ci) == 4 and all(s.state["P0"] == 1 and s.state["G0"] == 0 and s.sense == "positive" for s in ci)
     assert all(s.sense == "negative" for s in logic.sensitising("G1", "C2_N"))

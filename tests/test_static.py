@@ -91,9 +91,7 @@ def xor_netlist():
 
 
 def test_xor_state_11_matches_single_copy_deck(tmp_path):
-    """A=1, B=1 at typ: the bench's all-source current within 2% of a plain single-copy .op, and
-    its pass-node levels within 1 mV; VDD alone reads about 15% low there, so a left-out source or
-    a factor of 2 fails."""
+    """A=1, B=1 at typ: all-source current within 2% and pass nodes within 1 mV of a plain single-copy .op."""
     netlist = xor_netlist()
     bench = tmp_path / "bench"
     bench.mkdir()
@@ -138,6 +136,7 @@ echo "v_pxn = $&v_pxn"
     got = spice.figures(log, ["i_vdd", "i_in", "v_px", "v_pxn"], "plain")
     assert all_na == pytest.approx((got["i_vdd"] + got["i_in"]) * 1e9, rel=0.02)
     assert vdd_na == pytest.approx(got["i_vdd"] * 1e9, rel=0.02)
+    # VDD alone reads about 15% low here, so a left-out source fails
     assert abs(vdd_na / all_na - 1) > 0.05
     # A ^ B = 0: px low, pxn restored to the rail
     assert (px, pxn) == (pytest.approx(got["v_px"], abs=1e-3), pytest.approx(got["v_pxn"], abs=1e-3))

@@ -1,9 +1,4 @@
-"""The rule-table strips against the kit's DRC (Bupal architecture, section 2a; design review, R10).
-
-Both senses are drawn in a tmp dir and judged by one pinned run_drc.py run
-each, the two runs side by side. Per entry: clean at the value; its kit rule
-named one grid step below.
-"""
+"""Each rule-table strip is clean under the kit's DRC at its value and names its kit rule one grid step below."""
 import pytest
 
 from bupal import drcjudge, strips

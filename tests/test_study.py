@@ -1,5 +1,4 @@
-"""python -m bupal study: a known figure comes back; a failed measure, an unreadable or missing
-deck fail."""
+"""python -m bupal study: a known figure comes back; a failed measure or a bad or missing deck fails."""
 import subprocess
 from pathlib import Path
 
@@ -65,8 +64,7 @@ def extracted(cell):
 
 
 def test_data_pin_static_power_against_the_static_bench(tmp_path):
-    """Study case 3, typ: static power of each state from every source and from VDD alone, against
-    bupal.static's bench on the same netlist (a second simulation of its own)."""
+    """The data-pin current study at typ: each state's static power within 2% of bupal.static's bench."""
     extracted("cpl_xor2_1")
     got = study.run("data_pin_current_typ", ROOT / "benches" / "study_data_pin_current.sp",
                     CORNERS["typ_1p20V_25C"], tmp_path / "study")
@@ -104,8 +102,7 @@ wrdata out.txt v(a) v(y) v(yn)
 
 
 def test_skew_bench_against_a_plain_deck(tmp_path):
-    """skew_s2d at typ against a deck of its own whose crossings are found here: each edge's delay
-    within 1 ps and the skew within 0.5 ps; a swapped output edge moves a delay by more."""
+    """skew_s2d at typ: each edge's delay within 1 ps and the skew within 0.5 ps of a plain deck's crossings."""
     net = extracted("cpl_s2d_1")
     p = subprocess.run(["signoff", "sim", "signoff/bupal.toml", "skew_s2d", "--corner", "typ_1p20V_25C"],
                        cwd=ROOT, capture_output=True, text=True, timeout=300)

@@ -1,8 +1,4 @@
-"""The row template of tech/rules.toml against the kit's own LEF and GDS.
-
-Reads sg13g2_stdcell's LEF and GDS at run time (architecture section 2):
-rail width and centres, tap strips and their contacts, NWell and pSD edges.
-"""
+"""The row template of tech/rules.toml equals sg13g2_stdcell's LEF and GDS, read at run time."""
 
 import pytest
 

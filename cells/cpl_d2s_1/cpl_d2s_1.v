@@ -1,6 +1,5 @@
-// cpl_d2s_1: functional model of the dual-rail receiver (architecture
-// section 1). Y = A; Y is x while the pair is illegal (A == A_N), as the
-// latch then has both pull-downs on or none.
+// cpl_d2s_1: functional model of the dual-rail receiver, Y = A
+// x while the pair is illegal (A == A_N): the latch then has both pull-downs on or none
 `timescale 1ns / 1ps
 `celldefine
 module cpl_d2s_1 (A, A_N, Y);

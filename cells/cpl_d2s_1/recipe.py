@@ -1,17 +1,4 @@
-"""cpl_d2s_1: Y = A from the dual-rail pair A, A_N; full swing.
-
-DCVS receiver: N1 (gate A_N) pulls q low, N2 (gate A) pulls qn low; the
-cross-coupled pMOS P1 (gate qn) and P2 (gate q) pull the other node high;
-the output inverter on qn drives Y.
-Contact columns, left to right (both rows):
-  Y | inverter gate qn | c0 VSS, VDD | N1 A_N, P1 qn | c1 q || c2 qn | N2 A, P2 q | c3 VSS, VDD
-The inverter shares c0 with N1 and P1 (stepped diffusions); inverter
-fingers grow to the left. The q/qn cross closes above the restorers: P1's
-gate on a GatPoly bar under the q column to a pad on the qn column (y1),
-P2's gate on a higher bar under the qn column to a pad on the q column (y2).
-Between the rows: the A_N pad beside c0, under the GatPoly bar (yj) that
-joins the inverter gate to P1's gate; the A pad on c3.
-"""
+"""cpl_d2s_1: DCVS receiver, Y = A from the dual-rail pair A, A_N; full swing."""
 import math
 
 from bupal.blocks import above, finish, gate_edge as edge, levels
@@ -20,7 +7,6 @@ from bupal.errors import BupalError
 PARAMS = {"pd_w": "width", "rest_w": "width", "rest_l": "length",
           "inv_wn": "width", "inv_wp": "width", "inv_nf": "count"}
 
-# Logic of the cell (architecture section 1): one dual-rail input pair.
 LOGIC = {
     "inputs": {"A": "A_N"},
     "outputs": {"Y": "A"},
@@ -43,6 +29,8 @@ def draw(b, s):
     for key in ("inv_wn", "pd_w"):
         above(key, s[key], L.n_top_max - L.n_bot, "NW.d, pSD.j")
 
+    # columns, both rows: Y | inverter gate (qn) | c0 VSS, VDD | N1 A_N, P1 qn | c1 q || c2 qn | N2 A, P2 q | c3
+    # the inverter shares c0 with N1 and P1 (stepped diffusions); its fingers grow to the left
     e_inv = max(edge(r, wn, pw), edge(r, wp, rw))   # inverter gate beside c0
     e0 = max(edge(r, pw, wn), edge(r, rw, wp))      # N1/P1 gate beside c0
     cols, gates = [0], []
@@ -50,10 +38,10 @@ def draw(b, s):
         g = cols[-1] - (e_inv if i == 0 else cf) - g2
         gates.append(g)
         cols.append(g - g2 - cf)
-    # A_N pad: Gat.b from the inverter gate; its Metal1 keeps M1.b from c1.
+    # A_N pad: Gat.b from the inverter gate; its Metal1 keeps M1.b from c1
     x_an = gates[0] + g2 + r.poly_space + pp
     c1 = max(e0 + lp + cf, x_an + 2 * mp + r.m1_space)
-    # qn pad: Gat.b from P2's gate, M1.b from the q column.
+    # qn pad: Gat.b from P2's gate, M1.b from the q column
     c2 = max(c1 + 2 * ext + r.act_space, c1 + 2 * mp + r.m1_space + r.poly_space + pp - cf)
     x_qn = c2 + cf - r.poly_space - pp
     c3 = c2 + cf + lp + cf
@@ -67,12 +55,12 @@ def draw(b, s):
     _, vss3 = b.sd(c3, n_bot, n_bot + pw, m1_lo=0)
     q_lo, _ = b.sd(c1, n_bot, n_bot + pw)
     qn_lo, _ = b.sd(c2, n_bot, n_bot + pw)
-    # A_N pad between the rows; the qn bar yj above it, the pMOS above that.
+    # A_N pad between the rows; the qn bar yj above it, the pMOS above that
     y_an = max(vss0 + r.m1_space + mp, n_c0 + cnt_e)
     yj = y_an + pp + r.poly_space + g2
     p_bot = max(L.p_bot_min, yj + g2 + r.poly_act_space, yj - g2 + r.poly_endcap)
     above("inv_wp", wp, L.p_top - p_bot, "pSD.i, Act.b; pMOS bottom from M1.b, Cnt.e, Gat.b")
-    # A pad on c3, clear of P2's gate end.
+    # A pad on c3, clear of P2's gate end
     y_a = max(vss3 + r.m1_space + mp, n_bot + pw + cnt_e)
     if y_a + pp + r.poly_space > p_bot - r.poly_endcap:
         raise BupalError(f"entry pd_w = {pw / 1000} um: the A pad comes within Gat.b of P2's gate end")
@@ -80,7 +68,7 @@ def draw(b, s):
     p_c0 = p_bot + max(wp, rw)
     p_rest = p_bot + rw
     y1 = p_rest + cnt_e
-    # q pad over the qn bar; Gat.b is Euclidean at the two pads' corners.
+    # q pad over the qn bar; Gat.b is Euclidean at the two pads' corners
     gap = (x_qn - pp) - (c1 + pp)
     dy = 0 if gap >= r.poly_space else math.ceil(math.sqrt(r.poly_space ** 2 - gap ** 2) / r.grid) * r.grid
     y2 = max(y1 + pp + r.poly_space + g2, y1 + 2 * pp + dy)
@@ -112,27 +100,27 @@ def draw(b, s):
     for g in gates:
         b.poly(g, n_bot - r.poly_endcap, p_bot + wp + r.poly_endcap)
 
-    # N1 (A_N): up to its pad beside c0; the pad spans to the gate, no notch.
+    # N1 (A_N): up to its pad beside c0; the pad spans to the gate, no notch
     b.rect("GatPoly", e0, n_bot - r.poly_endcap, e0 + gl, y_an)
     b.rect("GatPoly", x_an - pp, y_an - pp, e0 + gl, y_an + pp)
     b.poly_contact(x_an, y_an)
-    # P1 (qn): from the qn bar yj through the restorer to y1, then to the qn pad.
+    # P1 (qn): from the qn bar yj through the restorer to y1, then to the qn pad
     b.rect("GatPoly", e0, yj - g2, e0 + rl, y1 + g2)
     b.rect("GatPoly", gates[-1] - g2, yj - g2, e0 + rl, yj + g2)
     b.rect("GatPoly", e0, y1 - g2, x_qn, y1 + g2)
     b.poly_contact(x_qn, y1)
     b.hwire(x_qn, c2, y1)
-    # N2 (A): up to its pad on c3.
+    # N2 (A): up to its pad on c3
     xg = c2 + cf
     b.rect("GatPoly", xg, n_bot - r.poly_endcap, xg + gl, y_a)
     b.rect("GatPoly", xg, y_a - pp, c3 + pp, y_a + pp)
     b.poly_contact(c3, y_a)
-    # P2 (q): from its end below the restorer up to y2, then to the q pad.
+    # P2 (q): from its end below the restorer up to y2, then to the q pad
     b.rect("GatPoly", xg, p_bot - r.poly_endcap, xg + rl, y2 + g2)
     b.rect("GatPoly", c1, y2 - g2, xg + rl, y2 + g2)
     b.poly_contact(c1, y2)
 
-    # Input pins: from the pad up to M1.b below the VDD column over it.
+    # input pins: from the pad up to M1.b below the VDD column over it
     pins = {
         "A_N": (x_an - mp, y_an - mp, x_an + mp, vdd0 - r.m1_space),
         "A": (c3 - mp, y_a - mp, c3 + mp, vdd3 - r.m1_space),

@@ -1,9 +1,7 @@
-* cpl_s2d_1: single- to dual-rail converter, Y = A, Y_N = !A, edges matched.
-* Hand-written topology (architecture section 3): never derived from the
-* layout. Sizes in braces are filled from cells/cpl_s2d_1/sizing.toml.
-* Two paths of two stages each end in equal inverters: Y through two
-* inverters, Y_N through an always-on transmission gate, whose delay stands
-* in for the first inverter's, and one inverter.
+* cpl_s2d_1: single- to dual-rail converter, Y = A, Y_N = !A, edges matched
+* topology typed here, never derived from the layout; sizes in braces from sizing.toml
+* two stages on each path into equal inverters: Y through two inverters, Y_N through
+* an always-on transmission gate, whose delay stands in for the first inverter's
 .SUBCKT cpl_s2d_1 A Y Y_N VDD VSS
 *.PININFO A:I Y:O Y_N:O VDD:B VSS:B
 MN1 n1 A VSS VSS sg13_lv_nmos w={in_wn} l=0.13u ng=1 m=1

@@ -1,5 +1,4 @@
-// cpl_s2d_1: functional model of the single- to dual-rail converter
-// (architecture section 1): Y = A, Y_N = !A.
+// cpl_s2d_1: functional model of the single- to dual-rail converter, Y = A, Y_N = !A
 `timescale 1ns / 1ps
 `celldefine
 module cpl_s2d_1 (A, Y, Y_N);

@@ -1,19 +1,11 @@
-"""cpl_s2d_1: Y = A and Y_N = !A with matched edges.
-
-Left to right: Y_N inverter | transmission gate (pMOS part above-left,
-nMOS part below-right) | first inverter | Y inverter. The gate's nMOS is
-tied to VDD by its GatPoly rising past the pMOS part to a tie merged into
-the VDD rail; its pMOS is tied to VSS the same way downwards. Metal1 plan:
-pad level yg joins n2 and A to the inverter gate pads; A's two terminals
-join over the pMOS part at y_a, under the VDD tie.
-"""
+"""cpl_s2d_1: Y = A and Y_N = !A with matched edges."""
 from bupal.blocks import above, finish, inverter, row, tie
 from bupal.errors import BupalError
 
 PARAMS = {"in_wn": "width", "in_wp": "width", "out_wn": "width", "out_wp": "width",
           "tg_wn": "width", "tg_wp": "width"}
 
-# Logic of the cell (architecture section 1): one single-rail input.
+# A single-rail: no complement pin
 LOGIC = {
     "inputs": {"A": None},
     "outputs": {"Y": "A", "Y_N": "!A"},
@@ -23,22 +15,23 @@ LOGIC = {
 
 def draw(b, s):
     r = b.r
+    # left to right: Y_N inverter | transmission gate | first inverter | Y inverter
     R = row(r)
     p, ext = r.cont_pitch, r.cont_size // 2 + r.act_cont_encl
     g2, m, w2 = r.gate_length // 2, r.m1_pad // 2, r.m1_width // 2
-    # A's top track clears the VDD tie's Metal1; the pMOS part stays below it.
+    # A's top track clears the VDD tie's Metal1; the pMOS part stays below it
     y_a = R.tie_vdd - r.cont_size // 2 - r.m1_cont_endcap - r.m1_space - w2
     tgp_top = y_a - w2 - r.m1_space - r.m1_cont_endcap + r.act_cont_encl
     for key, top, bot in (("tg_wp", tgp_top, R.p_bot_min), ("tg_wn", R.n_top_max, R.n_bot),
                           ("in_wp", R.p_top, R.p_bot_min), ("out_wp", R.p_top, R.p_bot_min),
                           ("in_wn", R.n_top_max, R.n_bot), ("out_wn", R.n_top_max, R.n_bot)):
         above(key, s[key], top - bot, "NW.c, NW.d, M1.b")
-    # Transmission gate, nMOS part: n2 | gate (VDD) | A.
+    # transmission gate, nMOS part below-right: n2 | gate (VDD) | A
     xn2, xgv, xan = 0, p // 2, p
     tgn_top = R.n_bot + s["tg_wn"]
     b.rect("Activ", xn2 - ext, R.n_bot, xan + ext, tgn_top)
-    # pMOS part: A | gate (VSS) | n2, its gate GatPoly Gat.d from the nMOS
-    # part and its tie's Metal1 M1.b from the nMOS part's n2 column.
+    # pMOS part above-left: A | gate (VSS) | n2; its gate Gat.d from the nMOS part,
+    # its tie's Metal1 M1.b from the nMOS part's n2 column
     xgg = min(xn2 - ext - r.poly_act_space - g2,
               xn2 - m - r.m1_space - m,
               xn2 - ext - r.polycont_act_space - r.cont_size // 2)
@@ -47,15 +40,16 @@ def draw(b, s):
     b.rect("Activ", xap - ext, tgp_bot, xn2p + ext, tgp_top)
     if xgv - g2 - (xn2p + ext) < r.poly_act_space:
         raise BupalError("transmission gate: nMOS tie GatPoly within Gat.d of the pMOS part")
+    # gates tied through GatPoly to ties merged into the rails: nMOS to VDD, pMOS to VSS
     b.poly(xgv, R.n_bot - r.poly_endcap, R.tie_vdd)
     tie(b, R, xgv, "VDD")
     b.poly(xgg, R.tie_vss, tgp_top + r.poly_endcap)
     tie(b, R, xgg, "VSS")
-    # Pad level: midway between the highest nMOS and lowest pMOS diffusion.
+    # pad level: midway between the highest nMOS and lowest pMOS diffusion
     n_hi = R.n_bot + max(s["tg_wn"], s["in_wn"], s["out_wn"])
     p_lo = min(tgp_bot, R.p_top - s["in_wp"], R.p_top - s["out_wp"])
     yg = (n_hi + p_lo) // 2 // r.grid * r.grid
-    # Columns of the gate: n2 joins at yg; A runs up to y_a.
+    # transmission gate columns: n2 joins at yg, A runs up to y_a
     b.sd(xn2, R.n_bot, tgn_top, m1_hi=yg + w2)
     b.sd(xn2p, tgp_bot, tgp_top, m1_lo=yg - w2)
     n0, _ = b.sd(xan, R.n_bot, tgn_top, m1_hi=y_a + w2)
@@ -63,7 +57,7 @@ def draw(b, s):
     if ap0 - r.m1_space < yg + w2:
         raise BupalError(f"entry tg_wp = {s['tg_wp'] / 1000} um: the pad level comes within M1.b of A's column")
     b.hwire(xap, xan, y_a)
-    # Inverters: Y_N to the left (gate n2), first inverter and Y to the right.
+    # inverters: Y_N to the left (gate n2), first inverter and Y to the right
     x_s3 = xap - ext - r.act_space - ext
     x_yn, yn0, yn1 = inverter(b, R, x_s3, -1, s["out_wn"], s["out_wp"], yg)
     b.hwire(x_s3, xn2, yg)

@@ -1,7 +1,6 @@
-// cpl_xor2_1: functional model of the CPL XOR2 (architecture section 1).
-// X = A ^ B and X_N its complement, over both rails: an output is x while
-// an input pair is illegal (A == A_N or B == B_N), as the pass network
-// then drives its nodes from both rails or none.
+// cpl_xor2_1: functional model of the CPL XOR2, X = A ^ B, X_N its complement
+// x while a pair is illegal (A == A_N or B == B_N): the pass network then
+// drives its nodes from both rails or none
 `timescale 1ns / 1ps
 `celldefine
 module cpl_xor2_1 (A, A_N, B, B_N, X, X_N);

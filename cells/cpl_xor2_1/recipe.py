@@ -1,19 +1,10 @@
-"""cpl_xor2_1: X = A ^ B, X_N its complement, dual-rail in and out.
-
-Device order along the pass strip (architecture section 3), an Euler path
-through the XOR/XNOR module: an | B | x | B_N | a | B | x_n | B_N | an.
-Node x is A ^ B and drives the X_N inverter; x_n drives the X inverter.
-Metal1 track plan, bottom to top: VSS rail; A_N track joining the strip's
-ends; pass strip; B_N bar (GatPoly); y1 (x_n to the left restorer gate,
-GatPoly under the x column); y2 (x to the right restorer gate); VDD rail.
-"""
+"""cpl_xor2_1: X = A ^ B, X_N its complement, dual-rail in and out."""
 from bupal.blocks import check_fit, drain_offset, finish, levels, output_block, pass_strip
 
 PARAMS = {"pass_w": "width", "inv_wn": "width", "inv_wp": "width", "inv_nf": "count",
           "restorer": "flag", "rest_w": "width", "rest_l": "length"}
 
-# Logic of the cell (architecture section 1), over logical inputs; each
-# logical input is a pair of pins (true rail, complement) or one pin.
+# logical inputs: {true pin: complement pin}
 LOGIC = {
     "inputs": {"A": "A_N", "B": "B_N"},
     "outputs": {"X": "A ^ B", "X_N": "!(A ^ B)"},
@@ -23,15 +14,16 @@ LOGIC = {
 
 def draw(b, s):
     r = b.r
+    # tracks, bottom to top: A_N, pass strip, B_N bar (GatPoly), y1 (x_n), y2 (x)
     L = levels(r, s["pass_w"])
     check_fit(r, L, s)
     g2, m1p = r.gate_length // 2, r.m1_pad // 2
     ext = r.cont_size // 2 + r.act_cont_encl
     rest = s["restorer"]
+    # pass strip, an Euler path: an | B | x | B_N | a | B | x_n | B_N | an, with x = A ^ B
     xs, gs = pass_strip(b, L, 0, ["an", "x", "a", "x_n", "an"])
     an0, xx, xa, xxn, an1 = xs
-    # Gate pads of B and B_N beside the strip: Metal1 space to the end
-    # columns, contact-to-Activ space to the strip.
+    # B and B_N pads beside the strip, clear of its end columns and its Activ
     off = max(r.m1_pad + r.m1_space, ext + r.polycont_act_space + r.cont_size // 2)
     xb, xbn = an0 - off, an1 + off
     y_mid = (L.s_bot + L.s_top) // 2
@@ -45,7 +37,7 @@ def draw(b, s):
     b.hpoly(gs[1], xbn, L.bar_hi)
     b.poly(xbn, y_mid, L.bar_hi + g2)
     b.poly_contact(xbn, y_mid)
-    # Strip contacts; the ends join on the A_N track.
+    # strip ends joined on the A_N track
     low = L.an_y - r.m1_width // 2
     for x in (an0, an1):
         b.sd(x, L.s_bot, L.s_top, m1_lo=low)
@@ -63,11 +55,11 @@ def draw(b, s):
     src_l, src_r = rd_l - d, rd_r + d
     outs_l, gate_l, _, top_l = output_block(b, L, s, src_l, -1, rest)
     outs_r, gate_r, _, top_r = output_block(b, L, s, src_r, +1, rest)
-    # x: strip -> y2 -> left restorer drain -> pad level -> X_N inverter gate.
+    # x: strip -> y2 -> left restorer drain -> pad level -> X_N inverter gate
     b.hwire(xx, rd_l, L.y2)
     b.vwire(rd_l, L.yg - r.m1_width // 2, max(L.y2 + r.m1_width // 2, top_l))
     b.hwire(rd_l, src_l, L.yg)
-    # x_n: strip -> y1 -> right restorer drain -> pad level -> X inverter gate.
+    # x_n: strip -> y1 -> right restorer drain -> pad level -> X inverter gate
     b.hwire(xxn, rd_r, L.y1)
     b.vwire(rd_r, L.yg - r.m1_width // 2, max(L.y1 + r.m1_width // 2, top_r))
     b.hwire(rd_r, src_r, L.yg)
