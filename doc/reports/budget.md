@@ -36,18 +36,20 @@ The cause has not been measured.
 
 ## Measured again at the end of issue 8
 
-Run: clean clone, `taskset -c 0,1`, commit (to be filled) — not run yet.
+Run F: `bash .ci/run` on a clean clone beside the sign-off folder, `taskset -c 0,1`, empty HOME,
+commit d89efe4, while other jobs ran on the machine's other six cores; exit 0, total 366 s with
+installs.
 
 | stage | share (min) | 2 cores (s) |
 |---|---|---|
-| build | 1 | not run yet |
-| characterise | 10 | not run yet |
-| views | 1 | not run yet |
-| variant | in slack | not run yet |
+| build | 1 | 6 |
+| characterise | 10 | 118 |
+| views | 1 | 1 |
+| variant (8 sizing vectors, drc and lvs) | in slack | 143 |
 | block | 9 | not built |
-| pytest | 6 | not run yet |
-| signoff, whole, with faults | 20 | not run yet |
-| total | 60 | not run yet |
+| pytest | 6 | 44 |
+| signoff, whole, with the one fault | 20 | 40 |
+| total, with installs | 60 | 366 |
 
 ## Characterise projection for cpl_fa_1 and cpl_cla4_1
 
