@@ -163,9 +163,11 @@ def finish(b, pins):
     r = b.r
     # Activ also keeps pSD.c inside the pSD that overhangs the edge.
     margins = {"Activ": max((r.act_space + 1) // 2, r.psd_pact_encl - r.t("psd_overhang")),
-               "GatPoly": (r.poly_space + 1) // 2, "Metal1": (r.m1_space + 1) // 2}
-    lo = min(b.cell.bbox_per_layer(b.li[k]).left - m for k, m in margins.items())
-    hi = max(b.cell.bbox_per_layer(b.li[k]).right + m for k, m in margins.items())
+               "GatPoly": (r.poly_space + 1) // 2, "Metal1": (r.m1_space + 1) // 2,
+               "Metal2": (r.m2_space + 1) // 2}
+    boxes = {k: b.cell.bbox_per_layer(b.li[k]) for k in margins}
+    lo = min(boxes[k].left - m for k, m in margins.items() if not boxes[k].empty())
+    hi = max(boxes[k].right + m for k, m in margins.items() if not boxes[k].empty())
     lo = (lo // r.grid) * r.grid  # down: the margin never shrinks
     dx = -lo
     b.shift(dx)
@@ -256,3 +258,103 @@ def inverter(b, R, x_s, side, wn, wp, yg):
     _, d1 = b.sd(x_d, p_bot, R.p_top)
     b.vwire(x_d, d0, d1)
     return x_d, d0, d1
+
+
+
+def pass_section(b, s, strips, gates, x0=0):
+    """Dual-rail pass module between its two output blocks; the first strip's left end at x0.
+
+    strips: contact nets of each nMOS strip, left to right, with the nodes "x" (drives the left
+    block) and "x_n" (the right one); gates: "lo" or "hi" between each pair of contacts, the lo
+    gates on the low bar to a pad left of the strips, the hi gates on the high bar to a pad on
+    the right. A net at both ends of a strip is joined under it; x and x_n rise to the y2 and
+    y1 tracks. s: pass_w, inv_wn, inv_wp, inv_nf, restorer, rest_w, rest_l.
+    Returns {net: [(x, y_lo, y_hi)]} of the Metal1 columns, the pads "lo" and "hi", the output
+    columns and the levels.
+    """
+    r = b.r
+    L = levels(r, s["pass_w"])
+    check_fit(r, L, s)
+    g2, m1p, w2 = r.gate_length // 2, r.m1_pad // 2, r.m1_width // 2
+    ext = r.cont_size // 2 + r.act_cont_encl
+    rest = s["restorer"]
+    cols, gs = [], []
+    x = x0
+    for nets, kinds in zip(strips, gates):
+        xs, g = pass_strip(b, L, x, nets)
+        cols.append(list(zip(xs, nets)))
+        gs += list(zip(g, kinds))
+        x = xs[-1] + 2 * ext + r.act_space
+    off = max(r.m1_pad + r.m1_space, ext + r.polycont_act_space + r.cont_size // 2)
+    xb, xbn = cols[0][0][0] - off, cols[-1][-1][0] + off
+    y_mid = (L.s_bot + L.s_top) // 2
+    for g, kind in gs:
+        if kind == "lo":
+            b.poly(g, L.bar_lo - g2, L.s_top + r.poly_endcap)
+        else:
+            b.poly(g, L.s_bot - r.poly_endcap, L.bar_hi + g2)
+    b.hpoly(xb, max(g for g, k in gs if k == "lo"), L.bar_lo)
+    b.poly(xb, L.bar_lo - g2, y_mid)
+    b.poly_contact(xb, y_mid)
+    b.hpoly(min(g for g, k in gs if k == "hi"), xbn, L.bar_hi)
+    b.poly(xbn, y_mid, L.bar_hi + g2)
+    b.poly_contact(xbn, y_mid)
+    out = {}
+    low = L.an_y - w2
+    for strip in cols:
+        ends = strip[0][1] if strip[0][1] == strip[-1][1] else None
+        for xc, net in strip:
+            if net == ends:
+                got = b.sd(xc, L.s_bot, L.s_top, m1_lo=low)
+            elif net == "x":
+                got = b.sd(xc, L.s_bot, L.s_top, m1_hi=L.y2, clo=L.clo)
+            elif net == "x_n":
+                got = b.sd(xc, L.s_bot, L.s_top, m1_hi=L.y1, clo=L.clo)
+            else:
+                got = b.sd(xc, L.s_bot, L.s_top, clo=L.clo)
+            out.setdefault(net, []).append((xc,) + got)
+        if ends:
+            b.hwire(strip[0][0], strip[-1][0], L.an_y)
+    xx = max(c[0] for c in out["x"])      # x pad nearest the right block's restorer gate
+    xxn = min(c[0] for c in out["x_n"])
+    b.poly_contact(xx, L.y2)
+    b.poly_contact(xxn, L.y1)
+    rd_l, rd_r = xb - (r.m1_pad + r.m1_space), xbn + (r.m1_pad + r.m1_space)
+    d = drain_offset(r, s, rest)
+    src_l, src_r = rd_l - d, rd_r + d
+    outs_l, gate_l, _, top_l = output_block(b, L, s, src_l, -1, rest)
+    outs_r, gate_r, _, top_r = output_block(b, L, s, src_r, +1, rest)
+    b.hwire(xx, rd_l, L.y2)
+    b.vwire(rd_l, L.yg - w2, max(L.y2 + w2, top_l))
+    b.hwire(rd_l, src_l, L.yg)
+    b.hwire(xxn, rd_r, L.y1)
+    b.vwire(rd_r, L.yg - w2, max(L.y1 + w2, top_r))
+    b.hwire(rd_r, src_r, L.yg)
+    if rest:
+        # cross-coupling in GatPoly: left restorer gate (x_n) along y1, right one (x) along y2
+        rw = s["rest_w"]
+        b.rect("GatPoly", gate_l[0], L.y1 - g2, gate_l[1], L.p_top - rw)
+        b.hpoly((gate_l[0] + gate_l[1]) // 2, xxn, L.y1)
+        b.rect("GatPoly", gate_r[0], L.y2 - g2, gate_r[1], L.p_top - rw)
+        b.hpoly((gate_r[0] + gate_r[1]) // 2, xx, L.y2)
+    pin_lo = r.t("rail_width") // 2 + r.m1_space
+    out["lo"] = [(xb, pin_lo, L.y2 - w2 - r.m1_space)]
+    out["hi"] = [(xbn, pin_lo, L.y1 - w2 - r.m1_space)]
+    for x, lo, hi in out["lo"] + out["hi"]:
+        b.m1(x - m1p, lo, x + m1p, hi)
+    out.update(L=L, outs_l=outs_l, outs_r=outs_r, out_l=outs_l[0], out_r=outs_r[0])
+    return out
+
+
+def xor_section(b, s, x0=0):
+    """XOR/XNOR module: strip an | lo | x | hi | a | lo | x_n | hi | an, x = lo ? an : a.
+
+    The middle column a rises to the y2 track, above the pads' reach.
+    """
+    t = pass_section(b, s, [["an", "x", "a", "x_n", "an"]], [["lo", "hi", "lo", "hi"]], x0)
+    r, L = b.r, t["L"]
+    (xa, lo, _), = t["a"]
+    m1p = r.m1_pad // 2
+    b.m1(xa - m1p, lo, xa + m1p, L.y2 + m1p)
+    t["a"] = [(xa, lo, L.y2 + m1p)]
+    return t

@@ -11,7 +11,7 @@ from .rules import DBU
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "NWell": (31, 0), "prBoundary": (189, 4),
+    "NWell": (31, 0), "prBoundary": (189, 4), "Via1": (19, 0), "Metal2": (10, 0),
 }
 
 
@@ -112,6 +112,45 @@ class Builder:
         self.rect("Metal1.pin", x1, y1, x2, y2)
         t = kdb.Text(net, kdb.Trans((x1 + x2) // 2, (y1 + y2) // 2))
         self.cell.shapes(self.li["Metal1.text"]).insert(t)
+
+    def via1(self, x, y, m2="h"):
+        """Via1 at (x, y): Metal1 0.21 um across, its endcaps above and below; Metal2 with its
+        endcaps along a horizontal ("h") or vertical ("v") wire."""
+        r = self.r
+        v, e, c = r.via1_size // 2, r.m2_via1_endcap, r.m2_via1_encl
+        self.rect("Via1", x - v, y - v, x + v, y + v)
+        self.rect("Metal1", x - v - r.m1_via1_encl, y - v - r.m1_via1_endcap,
+                  x + v + r.m1_via1_encl, y + v + r.m1_via1_endcap)
+        if m2 == "h":
+            self.rect("Metal2", x - v - e, y - v - c, x + v + e, y + v + c)
+        else:
+            self.rect("Metal2", x - v - c, y - v - e, x + v + c, y + v + e)
+
+    def via1_cut(self, x, y):
+        v = self.r.via1_size // 2
+        self.rect("Via1", x - v, y - v, x + v, y + v)
+
+    def via1_m2(self, x, y, m2="h"):
+        """Metal2 over a Via1, its endcaps along a horizontal ("h") or vertical ("v") wire."""
+        r = self.r
+        v, e, c = r.via1_size // 2, r.m2_via1_endcap, r.m2_via1_encl
+        if m2 == "h":
+            self.rect("Metal2", x - v - e, y - v - c, x + v + e, y + v + c)
+        else:
+            self.rect("Metal2", x - v - c, y - v - e, x + v + c, y + v + e)
+
+    def m2(self, x1, y1, x2, y2):
+        self.rect("Metal2", x1, y1, x2, y2)
+
+    def place(self, other, dx):
+        """Copy every shape of another Builder's cell, moved by dx."""
+        t = kdb.Trans(dx, 0)
+        for name, li in other.li.items():
+            for sh in other.cell.shapes(li).each():
+                if sh.is_text():
+                    self.cell.shapes(self.li[name]).insert(sh.text.transformed(t))
+                else:
+                    self.cell.shapes(self.li[name]).insert(sh.polygon.transformed(t))
 
     def shift(self, dx):
         self.cell.transform(kdb.Trans(dx, 0))

@@ -54,10 +54,15 @@ def write(layout, cell, pins, site, path):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {a:.3f} {b:.3f} {c:.3f} {e:.3f} ;" for a, b, c, e in rects(port, dbu)]
         lines += ["    END", f"  END {pin}"]
-    obs = m1 - used
-    if not obs.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {a:.3f} {b:.3f} {c:.3f} {e:.3f} ;" for a, b, c, e in rects(obs, dbu)]
+    obs = {"Metal1": m1 - used}
+    for layer in ("Via1", "Metal2"):
+        obs[layer] = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    if any(not r.is_empty() for r in obs.values()):
+        lines.append("  OBS")
+        for layer, region in obs.items():
+            if not region.is_empty():
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      RECT {a:.3f} {b:.3f} {c:.3f} {e:.3f} ;" for a, b, c, e in rects(region, dbu)]
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     path.write_text("\n".join(lines))

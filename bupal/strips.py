@@ -7,7 +7,7 @@ from .errors import BupalError
 from .rules import DBU
 
 # free extents of the test geometry: lengths no rule of the table sets
-FREE_LENGTH = 1000  # nm: a floating Activ or Metal1 line, long enough for Act.d and M1.d
+FREE_LENGTH = 1000  # nm: a floating Activ or metal line, long enough for Act.d, M1.d and M2.d
 M1E_WIDE = 400      # nm: the wide line of M1.e, above the kit's 0.3 um width condition
 M1E_RUN = 1500      # nm: M1.e's parallel run, above the kit's 1.0 um run condition
 STRIP_GAP = 4000    # nm between strip boxes: past NW.b1 (1.8 um), the widest space between the layers drawn
@@ -233,6 +233,88 @@ def s_psd_pact_encl(b, r, below):
     # P+ Activ right of the frame's pMOS pSD left end (pSD overhangs the edge)
     x = value(r, "psd_pact_encl", below) - r.t("psd_overhang")
     diff(b, x, levels(r, 0).p_bot_min)
+
+
+def via_row(b, x, y, n=1, size=None, space=None, m1_side=None, m1_end=None, m2_side=None, m2_end=None):
+    """A row of n Via1 from x, y in one Metal1 pad (endcaps above and below, as Builder.via1)
+    and one Metal2 pad (endcaps left and right), each with an arm for its area rule.
+
+    Pads are drawn around vias of the table's size, so a smaller via keeps them. Each arm,
+    of its layer's minimum width, leaves its pad flush with a corner: the pad side it
+    leaves keeps part of its edge at the side enclosure, so V1.c1 and M2.c1 still see
+    that side at its minimum.
+    """
+    r = b.r
+    v = r.via1_size
+    size = v if size is None else size
+    space = r.via1_space if space is None else space
+    m1_side = r.m1_via1_encl if m1_side is None else m1_side
+    m1_end = r.m1_via1_endcap if m1_end is None else m1_end
+    m2_side = r.m2_via1_encl if m2_side is None else m2_side
+    m2_end = r.m2_via1_endcap if m2_end is None else m2_end
+    for i in range(n):
+        vx = x + i * (v + space)
+        b.rect("Via1", vx, y, vx + size, y + size)
+    right = x + n * v + (n - 1) * space
+    # metal1: pad, then an arm to the right along its bottom
+    b.rect("Metal1", x - m1_side, y - m1_end, right + m1_side, y + v + m1_end)
+    b.rect("Metal1", right + m1_side, y - m1_end, right + m1_side + FREE_LENGTH, y - m1_end + r.m1_width)
+    # metal2: pad, then an arm downwards along its left edge
+    b.rect("Metal2", x - m2_end, y - m2_side, right + m2_end, y + v + m2_side)
+    b.rect("Metal2", x - m2_end, y - m2_side - FREE_LENGTH, x - m2_end + r.m2_width, y - m2_side)
+
+
+def via_y(r):
+    return mid_y(r, r.via1_size)
+
+
+def via_x(r):
+    return margin(r) + r.m2_via1_endcap
+
+
+def s_via1_size(b, r, below):
+    via_row(b, via_x(r), via_y(r), size=value(r, "via1_size", below))
+
+
+def s_via1_space(b, r, below):
+    via_row(b, via_x(r), via_y(r), n=2, space=value(r, "via1_space", below))
+
+
+def s_m1_via1_encl(b, r, below):
+    via_row(b, via_x(r), via_y(r), m1_side=value(r, "m1_via1_encl", below))
+
+
+def s_m1_via1_endcap(b, r, below):
+    # both endcaps shorter, the sides at V1.c: the deck cannot take the sides as the endcaps
+    via_row(b, via_x(r), via_y(r), m1_end=value(r, "m1_via1_endcap", below))
+
+
+def s_m2_width(b, r, below):
+    y, x = mid_y(r, FREE_LENGTH), margin(r)
+    b.rect("Metal2", x, y, x + value(r, "m2_width", below), y + FREE_LENGTH)
+
+
+def s_m2_space(b, r, below):
+    y, x, w = mid_y(r, FREE_LENGTH), margin(r), r.m2_width
+    b.rect("Metal2", x, y, x + w, y + FREE_LENGTH)
+    x += w + value(r, "m2_space", below)
+    b.rect("Metal2", x, y, x + w, y + FREE_LENGTH)
+
+
+def s_m2_via1_encl(b, r, below):
+    via_row(b, via_x(r), via_y(r), m2_side=value(r, "m2_via1_encl", below))
+
+
+def s_m2_via1_endcap(b, r, below):
+    # both endcaps shorter, the sides at M2.c: the deck cannot take the sides as the endcaps
+    via_row(b, via_x(r), via_y(r), m2_end=value(r, "m2_via1_endcap", below))
+
+
+def s_m2_area(b, r, below):
+    w, l = area_sides(r, r.m2_area, r.m2_width)
+    l -= r.grid if below else 0
+    y, x = mid_y(r, l), margin(r)
+    b.rect("Metal2", x, y, x + w, y + l)
 
 
 STRIPS = {name[2:]: f for name, f in dict(globals()).items() if name.startswith("s_") and callable(f)}

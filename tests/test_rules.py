@@ -14,7 +14,11 @@ def reported():
     files = list(DECKS.rglob("*.drc"))
     assert files, f"{DECKS}: no DRC deck"
     text = "\n".join(f.read_text(errors="replace") for f in files)
-    return set(re.findall(r"""\.output\(\s*['"]([A-Za-z0-9_.]+)['"]""", text))
+    names = set(re.findall(r"""\.output\(\s*['"]([A-Za-z0-9_.]+)['"]""", text))
+    # the Metal2 to Metal5 rules are written once, in a loop over the metal number
+    for name in re.findall(r"""\.output\(\s*["']([A-Za-z0-9_.]*#\{met_no\}[A-Za-z0-9_.]*)["']""", text):
+        names |= {name.replace("#{met_no}", str(n)) for n in range(2, 6)}
+    return names
 
 
 @pytest.mark.parametrize("entry", sorted(Rules().entries))
@@ -24,3 +28,4 @@ def test_entry_names_a_deck_rule(reported, entry):
 
 def test_unknown_rule_name_is_not_reported(reported):
     assert "Gat.zz" not in reported
+    assert "M6.a" not in reported and "M#{met_no}.a" not in reported

@@ -1,0 +1,294 @@
+"""cpl_fa_1: S = A ^ B ^ CI and CO = majority, each with its complement; dual-rail in and out."""
+import itertools
+
+import klayout.db as kdb
+
+from bupal.blocks import finish, pass_section, xor_section
+from bupal.draw import Builder
+from bupal.errors import BupalError
+
+PARAMS = {"prop_w": "width", "sum_w": "width", "carry_w": "width", "carry_nf": "count",
+          "buf_wn": "width", "buf_wp": "width", "buf_nf": "count",
+          "sum_inv_wn": "width", "sum_inv_wp": "width", "sum_inv_nf": "count",
+          "carry_inv_wn": "width", "carry_inv_wp": "width", "carry_inv_nf": "count",
+          "restorer": "flag", "prop_rest_w": "width", "sum_rest_w": "width", "carry_rest_w": "width",
+          "rest_l": "length"}
+
+LOGIC = {
+    "inputs": {"A": "A_N", "B": "B_N", "CI": "CI_N"},
+    "outputs": {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
+                "CO": "A & B | A & CI | B & CI", "CO_N": "!(A & B | A & CI | B & CI)"},
+    "pass_nodes": ["px", "pxn", "sx", "sxn", "cx", "cxn"],
+}
+
+# left to right: propagate (A, B -> pb, pbn), carry (pb ? CI : A), sum (pb ^ CI); each section's
+# local names -> the cell's nets
+NETS = {
+    "prop": {"an": "A_N", "a": "A", "lo": "B_N", "hi": "B", "out_l": "pb", "out_r": "pbn"},
+    "carry": {"a": "A", "an": "A_N", "ci": "CI", "cin": "CI_N", "lo": "pbn", "hi": "pb",
+              "out_l": "CO_N", "out_r": "CO"},
+    "sum": {"an": "CI_N", "a": "CI", "lo": "pb", "hi": "pbn", "out_l": "S_N", "out_r": "S"},
+}
+# pin landings in the channels left of, between and right of the sections
+CHANNELS = [["B_N", "B"], ["A", "A_N", "CO_N"], ["CO", "CI", "CI_N", "S_N"], ["S"]]
+OUTPUTS = {"CO_N": ("carry", "out_l"), "CO": ("carry", "out_r"), "S_N": ("sum", "out_l"),
+           "S": ("sum", "out_r")}
+# Metal2 tracks; over the channels only the outer ones, so that the landing band stays clear
+TRACKS = (530, 940, 1350, 1760, 2430, 2840, 3250)
+BAND = (1250, 2120)
+M2_PITCH = 420   # the flow platform's Metal2 tracks (make_tracks.tcl)
+
+
+def section_sizes(s, key):
+    pre = {"prop": ("prop", "buf", "prop"), "sum": ("sum", "sum_inv", "sum"),
+           "carry": ("carry", "carry_inv", "carry")}[key]
+    return {"pass_w": s[f"{pre[0]}_w"], "inv_wn": s[f"{pre[1]}_wn"], "inv_wp": s[f"{pre[1]}_wp"],
+            "inv_nf": s[f"{pre[1]}_nf"], "restorer": s["restorer"], "rest_w": s[f"{pre[2]}_rest_w"],
+            "rest_l": s["rest_l"]}
+
+
+def carry_section(b, s, nf):
+    if nf == 1:
+        strips = [["a", "x", "ci"], ["an", "x_n", "cin"]]
+        gates = [["lo", "hi"], ["lo", "hi"]]
+    elif nf == 2:
+        strips = [["a", "x", "ci", "x", "a"], ["an", "x_n", "cin", "x_n", "an"]]
+        gates = [["lo", "hi", "hi", "lo"]] * 2
+    else:
+        raise BupalError(f"entry carry_nf = {nf} is not 1 or 2 (the carry strips' Euler paths)")
+    return pass_section(b, s, strips, gates)
+
+
+def terminals(t, nets):
+    """{cell net: [(x, y_lo, y_hi)]} of a section's Metal1 columns that a via may land on."""
+    out = {}
+    for key, net in nets.items():
+        cols = [t[key]] if key.startswith("out_") else t.get(key, [])
+        out.setdefault(net, []).extend((x, lo, hi) for x, lo, hi in cols)
+    return out
+
+
+def region(b, layer):
+    return kdb.Region(b.cell.begin_shapes_rec(b.li[layer])).merged()
+
+
+def via_sites(b, m1, col, tracks):
+    """[(x, y, across)] where a via on a section column keeps M1.b from other nets: on the
+    column's axis with its Metal1 0.21 um across and the endcaps above and below, or turned,
+    0.29 um across, moved out by a grid step or two, where only that clears the rail."""
+    r = b.r
+    x0, lo, hi = col
+    v = r.via1_size // 2
+    m = r.m1_pad // 2
+    own = m1.interacting(kdb.Region(kdb.Box(x0 - 1, lo, x0 + 1, hi)))
+    others = m1 - own
+    rail_lo = r.t("rail_width") // 2 + r.m1_space
+    rail_hi = r.t("height") - r.t("rail_width") // 2 - r.m1_space
+    out = []
+    for y in tracks:
+        for x, ax, ay in ((x0, v + r.m1_via1_encl, v + r.m1_via1_endcap),
+                          (x0, v + r.m1_via1_endcap, v + r.m1_via1_encl),
+                          (x0 - 15, v + r.m1_via1_endcap, v + r.m1_via1_encl),
+                          (x0 + 15, v + r.m1_via1_endcap, v + r.m1_via1_encl)):
+            pad = kdb.Box(x - ax, y - ay, x + ax, y + ay)
+            stretch = kdb.Box(x0 - m, min(lo, pad.bottom), x0 + m, max(hi, pad.top))
+            new = kdb.Region(pad) + kdb.Region(stretch)
+            if new.bbox().bottom < rail_lo or new.bbox().top > rail_hi:
+                continue
+            if not others.interacting(new.sized(r.m1_space - 1)):
+                out.append((x, y, 2 * ax))
+                break
+    return out
+
+
+# Metal2 track plan, left track first where a net jogs: the pads' nets on the lowest tracks,
+# under every trunk that passes over their pads; CI and CI_N climb past the ends of A and A_N
+PLAN = {"pb": [530], "pbn": [940], "B": [940], "B_N": [2430], "A": [2840], "A_N": [2430],
+        "CI": [1760, 2840], "CI_N": [1350, 2430]}
+
+
+def route(b, nets, bands):
+    """Metal2 by the track plan: each net a trunk on its track, or two joined by a jog, with a
+    drop to one via of each of its groups.
+
+    nets: {net: [[(x, y, across)], ...]}, one list of via sites a group; bands: x ranges of the
+    pin landings, whose band no Metal2 comes near. Each net takes its first plan, the shortest
+    drops first, that keeps M2.b from what is placed. Returns {net: [(x, y, across, "h")]}.
+    """
+    r = b.r
+    w, e, sp = r.m2_width // 2, r.via1_size // 2 + r.m2_via1_endcap, r.m2_space
+    top = r.via1_size // 2 + r.m2_via1_encl
+
+    def near(a, c):
+        """Closer than M2.b, corner to corner as the deck measures it."""
+        dx = max(c.left - a.right, a.left - c.right, 0)
+        dy = max(c.bottom - a.top, a.bottom - c.top, 0)
+        return dx * dx + dy * dy < sp * sp
+
+    def in_band(box):
+        return any(c1 - sp < box.right and box.left < c2 + sp for c1, c2 in bands) and \
+            box.bottom < BAND[1] + sp and BAND[0] - sp < box.top
+
+    def attach(groups, segs, placed):
+        """Boxes and vias of one plan: segs [(x_lo, x_hi, track)], or None on a conflict. A via's
+        Metal2 keeps its endcaps left and right; a drop joins it to the trunk."""
+        boxes, vias = [], []
+        for group in groups:
+            best = None
+            for x, y, ac in group:
+                for x1, x2, ty in segs:
+                    if not x1 <= x <= x2:
+                        continue
+                    drop = [kdb.Box(x - e, y - top, x + e, y + top)]
+                    if y != ty:
+                        drop.append(kdb.Box(x - w, min(y, ty), x + w, max(y, ty)))
+                    if any(in_band(d) or any(near(d, c) for _, c in placed) for d in drop):
+                        continue
+                    cost = abs(y - ty)
+                    if best is None or cost < best[0]:
+                        best = (cost, drop, (x, y, ac, "h"))
+            if best is None:
+                return None
+            boxes += best[1]
+            vias.append(best[2])
+        return boxes, vias
+
+    def plans(net):
+        """(groups, segs, boxes) of every plan, the shortest drops first: a column for each
+        group, then one track or two tracks joined by a jog."""
+        out = []
+        columns = [sorted({x for x, _, _ in g}) for g in nets[net]]
+        for pick in itertools.product(*columns):
+            groups = [[site for site in g if site[0] == x] for g, x in zip(nets[net], pick)]
+            xs = sorted(pick)
+            lo, hi = xs[0] - e, xs[-1] + e
+            options = [([(lo, hi, ty)], [kdb.Box(lo, ty - w, hi, ty + w)]) for ty in TRACKS]
+            for xj in sorted({(a + c) // 2 // r.grid * r.grid for a, c in zip(xs, xs[1:])} | {x + d for x in xs for d in (-400, 400)}):
+                if not xs[0] < xj < xs[-1]:
+                    continue
+                for t1, t2 in itertools.permutations(TRACKS, 2):
+                    options.append(([(lo, xj, t1), (xj, hi, t2)],
+                                    [kdb.Box(lo, t1 - w, xj + w, t1 + w), kdb.Box(xj - w, t2 - w, hi, t2 + w),
+                                     kdb.Box(xj - w, min(t1, t2) - w, xj + w, max(t1, t2) + w)]))
+            for segs, boxes in options:
+                cost = len(segs) * 1000
+                for g in groups:
+                    cost += min((abs(y - ty) for x, y, _ in g for x1, x2, ty in segs if x1 <= x <= x2), default=10 ** 6)
+                out.append((cost, len(out), groups, segs, boxes))
+        out.sort(key=lambda o: o[:2])
+        return [o[2:] for o in out if o[0] < 10 ** 6]
+
+    placed, done = [], {}
+    for net, tracks in PLAN.items():
+        if net not in nets:
+            raise BupalError(f"cpl_fa_1: the Metal2 plan names {net}, which has no via")
+        for groups, segs, boxes in plans(net):
+            if [t for _, _, t in segs] != tracks:
+                continue
+            if any(in_band(bx) or any(near(bx, c) for _, c in placed) for bx in boxes):
+                continue
+            got = attach(groups, segs, placed)
+            if got:
+                placed += [(net, bx) for bx in boxes + got[0]]
+                done[net] = got[1]
+                break
+        else:
+            raise BupalError(f"cpl_fa_1: net {net} does not fit its Metal2 tracks {tracks} at this vector")
+    found = placed, done
+    for _, bx in found[0]:
+        b.m2(bx.left, bx.bottom, bx.right, bx.top)
+    return found[1]
+
+
+def draw(b, s):
+    r = b.r
+    m1p = r.m1_pad // 2
+    land = landing_width(r)
+    subs, ts = {}, {}
+    order = ["prop", "carry", "sum"]
+    for key in order:
+        subs[key] = Builder(r, key)
+        size = section_sizes(s, key)
+        ts[key] = (carry_section(subs[key], size, s["carry_nf"]) if key == "carry"
+                   else xor_section(subs[key], size))
+    # left to right: channel, section, channel, ...; input landings take the channels' room,
+    # output landings reach into them from their drain columns
+    x, placed, landing, pins = 0, {}, {}, {}
+    for i, names in enumerate(CHANNELS):
+        for name in names:
+            if name not in OUTPUTS:
+                landing[name] = (x, x + land)
+                x += land + r.m1_space
+        if i == len(order):
+            break
+        key = order[i]
+        sub = subs[key]
+        lo = min(sub.cell.bbox_per_layer(sub.li[k]).left for k in ("Metal1", "Activ", "GatPoly"))
+        hi = max(sub.cell.bbox_per_layer(sub.li[k]).right for k in ("Metal1", "Activ", "GatPoly"))
+        dx = x - lo + r.act_space
+        if NETS[key]["out_l"] in names:
+            dx = max(dx, x + land - m1p - ts[key]["out_l"][0])
+        placed[key] = dx
+        b.place(sub, dx)
+        x = dx + hi + r.act_space
+        if NETS[key]["out_r"] in CHANNELS[i + 1]:
+            x = max(x, dx + ts[key]["out_r"][0] - m1p + land + r.m1_space)
+    for name, (key, side) in OUTPUTS.items():
+        xd = ts[key][side][0] + placed[key]
+        x1 = xd - m1p if side == "out_r" else xd + m1p - land
+        pins[name] = (x1, BAND[0], x1 + land, BAND[1])
+        b.m1(*pins[name])
+    # Metal2: one via a net and section, on any of its columns
+    m1 = region(b, "Metal1")
+    terms, cols = {}, {}
+    for key in order:
+        for net, group in terminals(ts[key], NETS[key]).items():
+            if net in OUTPUTS:
+                continue
+            sites = []
+            for xc, c_lo, c_hi in group:
+                c = (xc + placed[key], c_lo, c_hi)
+                for site in via_sites(b, m1, c, TRACKS):
+                    sites.append(site)
+                    cols[(net, site[0], site[1])] = c
+            if not sites:
+                raise BupalError(f"cpl_fa_1: no via fits net {net} in the {key} section")
+            terms.setdefault(net, []).append(sites)
+    for name, (x1, x2) in landing.items():
+        xm = via_x(r, x1, x2)
+        terms.setdefault(name, []).append([(xm, y, r.via1_size + 2 * r.m1_via1_encl) for y in TRACKS
+                                          if landing_fits(r, y) and not BAND[0] - 310 < y < BAND[1] + 310])
+    bands = list(landing.values()) + [(p[0], p[2]) for p in pins.values()]
+    for net, vias in route(b, terms, bands).items():
+        for xv, yv, across, m2dir in vias:
+            half = r.via1_size // 2
+            if net in landing and xv == via_x(r, *landing[net]):
+                x1, x2 = landing[net]
+                b.m1(x1, min(BAND[0], yv - half - r.m1_via1_endcap), x2, max(BAND[1], yv + half + r.m1_via1_endcap))
+            else:
+                c = cols[(net, xv, yv)]
+                ay = (2 * r.via1_size + 2 * r.m1_via1_endcap + 2 * r.m1_via1_encl - across) // 2
+                b.m1(c[0] - m1p, min(c[1], yv - ay), c[0] + m1p, max(c[2], yv + ay))
+                b.m1(xv - across // 2, yv - ay, xv + across // 2, yv + ay)
+            b.via1_cut(xv, yv)
+            b.via1_m2(xv, yv, m2dir)
+    for name, (x1, x2) in landing.items():
+        pins[name] = (x1, BAND[0], x2, BAND[1])
+    return finish(b, pins)
+
+
+def via_x(r, x1, x2):
+    """A via's place on the grid, mid landing."""
+    return (x1 + x2) // 2 // r.grid * r.grid
+
+
+def landing_width(r):
+    """0.625 um: one Metal2 track pitch less a grid step for the via centre, so that a track
+    crosses it at every phase, plus the via's Metal1 across."""
+    return M2_PITCH - r.grid + r.via1_size + 2 * r.m1_via1_encl
+
+
+def landing_fits(r, y):
+    """A landing column stretched to a via at y stays inside the rails' spacing."""
+    half = r.via1_size // 2 + r.m1_via1_endcap
+    return r.t("rail_width") // 2 + r.m1_space <= y - half and y + half <= r.t("height") - r.t("rail_width") // 2 - r.m1_space
