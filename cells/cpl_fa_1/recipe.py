@@ -49,8 +49,8 @@ def section_sizes(s, key):
 
 def carry_section(b, s, nf):
     if nf == 1:
-        strips = [["a", "x", "ci"], ["an", "x_n", "cin"]]
-        gates = [["lo", "hi"], ["lo", "hi"]]
+        strips = [["ci", "x", "a"], ["an", "x_n", "cin"]]
+        gates = [["hi", "lo"], ["lo", "hi"]]
     elif nf == 2:
         strips = [["a", "x", "ci", "x", "a"], ["an", "x_n", "cin", "x_n", "an"]]
         gates = [["lo", "hi", "hi", "lo"]] * 2
@@ -103,6 +103,7 @@ def via_sites(b, m1, col, tracks):
 
 # Metal2 track plan, left track first where a net jogs: the pads' nets on the lowest tracks,
 # under every trunk that passes over their pads; CI and CI_N climb past the ends of A and A_N
+JOG = 50   # nm, the steps a jog may take
 PLAN = {"pb": [530], "pbn": [940], "B": [940], "B_N": [2430], "A": [2840], "A_N": [2430],
         "CI": [1760, 2840], "CI_N": [1350, 2430]}
 
@@ -153,25 +154,27 @@ def route(b, nets, bands):
             vias.append(best[2])
         return boxes, vias
 
-    def plans(net):
-        """(groups, segs, boxes) of every plan, the shortest drops first: a column for each
-        group, then one track or two tracks joined by a jog."""
+    def plans(net, tracks):
+        """(groups, segs, boxes) of every plan on the net's tracks, the shortest drops first: a
+        column for each group, and where the net jogs, a jog on any grid step between."""
         out = []
         columns = [sorted({x for x, _, _ in g}) for g in nets[net]]
         for pick in itertools.product(*columns):
             groups = [[site for site in g if site[0] == x] for g, x in zip(nets[net], pick)]
             xs = sorted(pick)
             lo, hi = xs[0] - e, xs[-1] + e
-            options = [([(lo, hi, ty)], [kdb.Box(lo, ty - w, hi, ty + w)]) for ty in TRACKS]
-            for xj in sorted({(a + c) // 2 // r.grid * r.grid for a, c in zip(xs, xs[1:])} | {x + d for x in xs for d in (-400, 400)}):
-                if not xs[0] < xj < xs[-1]:
-                    continue
-                for t1, t2 in itertools.permutations(TRACKS, 2):
+            if len(tracks) == 1:
+                ty, = tracks
+                options = [([(lo, hi, ty)], [kdb.Box(lo, ty - w, hi, ty + w)])]
+            else:
+                t1, t2 = tracks
+                options = []
+                for xj in range(xs[0] // JOG * JOG + JOG, xs[-1], JOG):
                     options.append(([(lo, xj, t1), (xj, hi, t2)],
                                     [kdb.Box(lo, t1 - w, xj + w, t1 + w), kdb.Box(xj - w, t2 - w, hi, t2 + w),
                                      kdb.Box(xj - w, min(t1, t2) - w, xj + w, max(t1, t2) + w)]))
             for segs, boxes in options:
-                cost = len(segs) * 1000
+                cost = 0
                 for g in groups:
                     cost += min((abs(y - ty) for x, y, _ in g for x1, x2, ty in segs if x1 <= x <= x2), default=10 ** 6)
                 out.append((cost, len(out), groups, segs, boxes))
@@ -182,9 +185,7 @@ def route(b, nets, bands):
     for net, tracks in PLAN.items():
         if net not in nets:
             raise BupalError(f"cpl_fa_1: the Metal2 plan names {net}, which has no via")
-        for groups, segs, boxes in plans(net):
-            if [t for _, _, t in segs] != tracks:
-                continue
+        for groups, segs, boxes in plans(net, tracks):
             if any(in_band(bx) or any(near(bx, c) for _, c in placed) for bx in boxes):
                 continue
             got = attach(groups, segs, placed)
@@ -211,9 +212,10 @@ def draw(b, s):
         size = section_sizes(s, key)
         ts[key] = (carry_section(subs[key], size, s["carry_nf"]) if key == "carry"
                    else xor_section(subs[key], size))
-    # left to right: channel, section, channel, ...; input landings take the channels' room,
-    # output landings reach into them from their drain columns
-    x, placed, landing, pins = 0, {}, {}, {}
+    # left to right: channel, section, channel, ...; input landings take the channels' room;
+    # an output landing is a T on its drain where the drain is the block's outer column, else a
+    # landing beyond the block with a wire from the drain between the block's sources
+    x, placed, landing, pins, wires = 0, {}, {}, {}, []
     for i, names in enumerate(CHANNELS):
         for name in names:
             if name not in OUTPUTS:
@@ -223,21 +225,45 @@ def draw(b, s):
             break
         key = order[i]
         sub = subs[key]
+        m1_box = sub.cell.bbox_per_layer(sub.li["Metal1"])
         lo = min(sub.cell.bbox_per_layer(sub.li[k]).left for k in ("Metal1", "Activ", "GatPoly"))
         hi = max(sub.cell.bbox_per_layer(sub.li[k]).right for k in ("Metal1", "Activ", "GatPoly"))
         dx = x - lo + r.act_space
-        if NETS[key]["out_l"] in names:
-            dx = max(dx, x + land - m1p - ts[key]["out_l"][0])
+        out_l, out_r = NETS[key]["out_l"], NETS[key]["out_r"]
+        if out_l in names:
+            xd = ts[key]["outs_l"][-1][0]
+            if xd - m1p == m1_box.left:
+                dx = max(dx, x + land - m1p - xd)
+            else:
+                dx = max(dx, x + land + r.m1_space - m1_box.left)
+                wires.append((out_l, key, "out_l", (x, x + land)))
+            pins[out_l] = (x, BAND[0], x + land, BAND[1])
         placed[key] = dx
         b.place(sub, dx)
         x = dx + hi + r.act_space
-        if NETS[key]["out_r"] in CHANNELS[i + 1]:
-            x = max(x, dx + ts[key]["out_r"][0] - m1p + land + r.m1_space)
-    for name, (key, side) in OUTPUTS.items():
-        xd = ts[key][side][0] + placed[key]
-        x1 = xd - m1p if side == "out_r" else xd + m1p - land
-        pins[name] = (x1, BAND[0], x1 + land, BAND[1])
-        b.m1(*pins[name])
+        if out_r in CHANNELS[i + 1]:
+            xd = ts[key]["outs_r"][-1][0]
+            if xd + m1p == m1_box.right:
+                x1 = dx + xd - m1p
+            else:
+                x1 = dx + m1_box.right + r.m1_space
+                wires.append((out_r, key, "out_r", (x1, x1 + land)))
+            pins[out_r] = (x1, BAND[0], x1 + land, BAND[1])
+            x = max(x, x1 + land + r.m1_space)
+    for name, box in pins.items():
+        b.m1(*box)
+    # output wires: from the drain to its landing, between the block's own shapes
+    m1 = region(b, "Metal1")
+    for name, key, side, (x1, x2) in wires:
+        xd, y_lo, y_hi = ts[key]["outs_" + side[-1]][-1]
+        xd += placed[key]
+        xa, xb = (xd, x1) if side == "out_r" else (x2, xd)
+        own = m1.interacting(kdb.Region(kdb.Box(xd - 1, y_lo, xd + 1, y_hi)))
+        own += m1.interacting(kdb.Region(kdb.Box(x1, BAND[0], x2, BAND[1])))
+        y = wire_level(r, m1 - own, xa, xb)
+        if y is None:
+            raise BupalError(f"cpl_fa_1: output {name}: no room for its wire past the block's sources at this vector")
+        b.hwire(xa, xb, y)
     # Metal2: one via a net and section, on any of its columns
     m1 = region(b, "Metal1")
     terms, cols = {}, {}
@@ -275,6 +301,20 @@ def draw(b, s):
     for name, (x1, x2) in landing.items():
         pins[name] = (x1, BAND[0], x2, BAND[1])
     return finish(b, pins)
+
+
+def wire_level(r, others, x1, x2):
+    """Centre of a Metal1 wire from x1 to x2 inside the band, M1.b from the others; None if none."""
+    w2 = r.m1_width // 2
+    free = kdb.Region(kdb.Box(x1, BAND[0], x2, BAND[1])) - others.sized(r.m1_space)
+    best = None
+    for poly in free.each():
+        bx = poly.bbox()
+        if bx.left <= x1 and bx.right >= x2 and bx.height() >= r.m1_width:
+            y = (bx.bottom + bx.top) // 2 // r.grid * r.grid
+            if best is None or abs(y - (BAND[0] + BAND[1]) // 2) < abs(best - (BAND[0] + BAND[1]) // 2):
+                best = y
+    return best if best is None or best - w2 >= BAND[0] else None
 
 
 def via_x(r, x1, x2):

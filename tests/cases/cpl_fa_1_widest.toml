@@ -1,0 +1,24 @@
+# cpl_fa_1 test vector: every width at the limit the row sets, three inverter fingers, two carry fingers.
+# Built into build/variant/NAME and judged by signoff's drc and lvs.
+cell = "cpl_fa_1"
+chosen_by = "test case"
+
+[vector]
+prop_w = 0.73
+sum_w = 0.73
+carry_w = 0.73
+carry_nf = 2
+buf_wn = 0.96
+buf_wp = 1.215
+buf_nf = 3
+sum_inv_wn = 0.96
+sum_inv_wp = 1.215
+sum_inv_nf = 3
+carry_inv_wn = 0.96
+carry_inv_wp = 1.215
+carry_inv_nf = 3
+restorer = true
+prop_rest_w = 0.51
+sum_rest_w = 0.51
+carry_rest_w = 0.51
+rest_l = 0.13
