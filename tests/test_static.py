@@ -81,63 +81,59 @@ def test_cli_fails_with_one_line(tmp_path):
     assert len(p.stderr.strip().splitlines()) == 1 and "missing" in p.stderr
 
 
-def xor_netlist():
-    path = ROOT / "build" / "extracted" / "cpl_xor2_1.spice"
-    if not path.is_file():
-        p = subprocess.run(["signoff", "extract", "signoff/bupal.toml", "cpl_xor2_1"], cwd=ROOT,
-                           capture_output=True, text=True, timeout=300)
-        assert p.returncode == 0 and path.is_file(), p.stdout + p.stderr
+def netlist(cell):
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert path.is_file(), f"{path} missing: the build stage makes it"
     return path
 
 
-def test_xor_state_11_matches_single_copy_deck(tmp_path):
-    """A=1, B=1 at typ: all-source current within 2% and pass nodes within 1 mV of a plain single-copy .op."""
-    netlist = xor_netlist()
+# (cell, state, pass nodes and their levels in that state): the ports in the netlist's order
+STATES = [
+    ("cpl_xor2_1", {"A": 1, "B": 1}, {"px": 0, "pxn": 1}),
+    ("cpl_fa_1", {"A": 1, "B": 0, "CI": 1}, {"px": 1, "pxn": 0, "sx": 0, "sxn": 1, "cx": 1, "cxn": 0}),
+]
+
+
+@pytest.mark.parametrize("cell, state, nodes", STATES, ids=[c for c, _, _ in STATES])
+def test_state_matches_single_copy_deck(tmp_path, cell, state, nodes):
+    """One state at typ: all-source current within 2% and pass nodes within 1 mV of a plain
+    single-copy .op, each node at the rail its logic gives."""
+    net = netlist(cell)
     bench = tmp_path / "bench"
     bench.mkdir()
     (bench / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n")
     env = dict(os.environ, SIGNOFF_DIR=str(bench), SIGNOFF_VDD="1.2",
-               SIGNOFF_HEADER=str(bench / "header.spice"), SIGNOFF_NETLIST=str(netlist))
-    p = subprocess.run([sys.executable, "-m", "bupal", "static", "cpl_xor2_1"], cwd=ROOT, capture_output=True,
+               SIGNOFF_HEADER=str(bench / "header.spice"), SIGNOFF_NETLIST=str(net))
+    p = subprocess.run([sys.executable, "-m", "bupal", "static", cell], cwd=ROOT, capture_output=True,
                        text=True, timeout=300, env=env)
     assert p.returncode == 0, p.stderr
     figures = dict(line.split(" = ") for line in p.stdout.splitlines())
-    assert set(figures) == {"worst_na", "worst_vdd_na", "px_high_v", "pxn_high_v"}
-    row = next(l for l in (bench / "static_states.txt").read_text().splitlines() if l.startswith("A=1 B=1 |"))
-    all_na, vdd_na, _, px, pxn = (float(x) for x in row.split(" | ")[1:6])
+    assert set(figures) == {"worst_na", "worst_vdd_na"} | {f"{n}_high_v" for n in nodes}
+    label = " ".join(f"{k}={v}" for k, v in state.items())
+    row = next(l for l in (bench / "static_states.txt").read_text().splitlines() if l.startswith(label + " |"))
+    cols = [float(x) for x in row.split(" | ")[1:]]
+    all_na, vdd_na, levels = cols[0], cols[1], dict(zip(nodes, cols[3:]))
     assert float(figures["worst_na"]) >= all_na * (1 - 1e-5)
 
-    log = spice.run(f"""* cpl_xor2_1, A=1 B=1, one copy
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.include {netlist}
-.option gmin=1e-15 abstol=1e-15
-Vdd vdd 0 1.2
-Vss vss 0 0
-Va a 0 1.2
-Van an 0 0
-Vb b 0 1.2
-Vbn bn 0 0
-X1 a an b bn x xn vdd vss cpl_xor2_1
-.control
-set num_threads=1
-op
-let i_vdd = -i(vdd)
-let i_in = -i(va) - i(vb)
-let v_px = v(x1.px)
-let v_pxn = v(x1.pxn)
-echo "i_vdd = $&i_vdd"
-echo "i_in = $&i_in"
-echo "v_px = $&v_px"
-echo "v_pxn = $&v_pxn"
-.endc
-.end
-""", tmp_path / "plain")
-    got = spice.figures(log, ["i_vdd", "i_in", "v_px", "v_pxn"], "plain")
+    ports = spice.subckt_ports(net.read_text(), cell, net)
+    pins = {}
+    for k, v in state.items():
+        pins[k], pins[k + "_N"] = v, 1 - v
+    lines = [f"* {cell}, {label}, one copy", ".lib cornerMOSlv.lib mos_tt", ".temp 25", f".include {net}",
+             ".option gmin=1e-15 abstol=1e-15", "Vvdd vdd 0 1.2", "Vvss vss 0 0"]
+    lines += [f"V{p} n_{p} 0 {1.2 * v}" for p, v in pins.items()]
+    lines.append("X1 " + " ".join("vdd" if q == "VDD" else "vss" if q == "VSS" else f"n_{q}" for q in ports) + f" {cell}")
+    high = [p for p, v in pins.items() if v]
+    lines += [".control", "set num_threads=1", "op", "let i_vdd = -i(vvdd)",
+              "let i_in = " + " ".join(f"- i(v{p})" for p in high)]
+    lines += [f"let v_{n} = v(x1.{n})" for n in nodes]
+    lines += [f'echo "{k} = $&{k}"' for k in ["i_vdd", "i_in"] + [f"v_{n}" for n in nodes]]
+    lines += [".endc", ".end", ""]
+    got = spice.figures(spice.run("\n".join(lines), tmp_path / "plain"), ["i_vdd", "i_in"] + [f"v_{n}" for n in nodes], "plain")
     assert all_na == pytest.approx((got["i_vdd"] + got["i_in"]) * 1e9, rel=0.02)
     assert vdd_na == pytest.approx(got["i_vdd"] * 1e9, rel=0.02)
-    # VDD alone reads about 15% low here, so a left-out source fails
+    # the data pins carry a share of the current, so a left-out source fails
     assert abs(vdd_na / all_na - 1) > 0.05
-    # A ^ B = 0: px low, pxn restored to the rail
-    assert (px, pxn) == (pytest.approx(got["v_px"], abs=1e-3), pytest.approx(got["v_pxn"], abs=1e-3))
-    assert pxn == pytest.approx(1.2, abs=1e-3) and px < 0.1
+    for n, level in nodes.items():
+        assert levels[n] == pytest.approx(got[f"v_{n}"], abs=1e-3), n
+        assert levels[n] == pytest.approx(1.2 * level, abs=0.1), n
