@@ -5,6 +5,7 @@ import json
 import math
 import shutil
 import os
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -98,6 +99,106 @@ def pointwise_max(tables):
             for i in range(len(tables[0]))]
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*\Z", re.I)
+
+
+def spice_number(text, where):
+    m = NUMBER.match(text)
+    if not m:
+        raise CharError(f"{where}: {text!r} is no number")
+    return float(m[1]) * SCALE.get((m[2] or "").lower(), 1.0)
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str     # "n" or "p"
+    d: str
+    g: str
+    s: str
+    w: float      # um, times m
+
+
+def devices(text, cell, where):
+    """MOS devices of `.subckt cell` in a netlist text, net names in lower case."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends", text)
+    if not m:
+        raise CharError(f"{where}: no .subckt {cell} ... .ends")
+    out = []
+    for line in m[1].splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*$" or words[0][0].lower() in "cr":
+            continue
+        model = words[5].lower() if len(words) > 5 else ""
+        if words[0][0].lower() not in "xm" or not model.endswith(("nmos", "pmos")):
+            raise CharError(f"{where}: cannot read the device line {line.strip()[:80]!r}")
+        params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+        if "w" not in params:
+            raise CharError(f"{where}: device {words[0]} has no w")
+        w = round(spice_number(params["w"], where) * spice_number(params.get("m", "1"), where) * 1e6, 6)
+        out.append(Device(words[0], model[-4], *(n.lower() for n in words[1:4]), w))
+    if not out:
+        raise CharError(f"{where}: .subckt {cell} holds no MOS device")
+    return out
+
+
+def switch_levels(devs, pins):
+    """Net levels {net: 0/1} of a static input state: each net joined by conducting devices to
+    driven nets of one level takes it; nets without one level stay out."""
+    driven = {"vdd": 1, "vss": 0, **{p.lower(): v for p, v in pins.items()}}
+    level = dict(driven)
+    for _ in range(len(devs) + 1):
+        parent = {}
+
+        def root(n):
+            while parent.get(n, n) != n:
+                n = parent[n]
+            return n
+        for d in devs:
+            g = level.get(d.g)
+            if g is not None and g == (d.kind == "n"):
+                parent[root(d.d)] = root(d.s)
+        found = {}
+        for n, v in driven.items():
+            found.setdefault(root(n), set()).add(v)
+        nets = {n for d in devs for n in (d.d, d.g, d.s)}
+        new = dict(driven)
+        for n in nets - set(driven):
+            vs = found.get(root(n), set())
+            if len(vs) == 1:
+                new[n] = next(iter(vs))
+        if new == level:
+            return level
+        level = new
+    raise CharError("switch-level levels found no fixed point")
+
+
+def pass_score(devs, pin, both):
+    """(width, signature) of a pin in one side state; both: its net levels with the input at 0 and
+    at 1. Width (um): the conducting devices with source or drain on the pin whose other terminal
+    moves between the two (or has no level), summed over the two; signature: the levels at every
+    device on the pin, alike for states the pin cannot tell apart."""
+    pin = pin.lower()
+    width, signature = 0.0, []
+    for d in devs:
+        diffusion = pin in (d.d, d.s) and d.g != pin
+        if not diffusion and d.g != pin:
+            continue
+        signature.append((d.name,) + tuple(lv.get(n) for lv in both for n in (d.d, d.g, d.s)))
+        if not diffusion:
+            continue
+        far = d.s if d.d == pin else d.d
+        moves = both[0].get(far) is None or both[0].get(far) != both[1].get(far)
+        for lv in both:
+            if d.g not in lv:
+                raise CharError(f"device {d.name}: gate {d.g} has no level in {dict(sorted(lv.items()))}")
+            if lv[d.g] == (d.kind == "n") and moves:
+                width += d.w
+    return width, tuple(signature)
+
+
 @dataclass
 class Copy:
     """One instance of the cell: its pin waveforms and its output loads."""
@@ -147,7 +248,9 @@ class Cell:
         self.folder = Path(folder)
         self.recipe = load_recipe(name)
         self.logic = CellLogic.from_recipe(name)
-        self.ports = spice.subckt_ports(Path(netlist).read_text(), name, netlist)
+        self.text = Path(netlist).read_text()
+        self.ports = spice.subckt_ports(self.text, name, netlist)
+        self._devices = None
         self.slews, self.loads = grid(self.recipe)
         self.vdd = corner["vdd"]
         self.leak = None      # [(state, pW)] once the .op has run
@@ -193,26 +296,47 @@ class Cell:
             raise CharError(f"{self.name}: no leakage state for {side} with {inp} at 0 and 1")
         return sum(vals) / 2 * 1e-12
 
+    def devices(self):
+        if self._devices is None:
+            self._devices = devices(self.text, self.name, self.netlist)
+        return self._devices
+
+    def cap_states(self, inp):
+        """{pin: [side states]} for each rail of inp: the legal states of the other inputs whose
+        conducting devices join the most moving pass diffusion to the pin, one of each signature."""
+        sides = self.assignments([i for i in self.logic.inputs if i != inp])
+        both = [[switch_levels(self.devices(), self.side_pins(dict(side, **{inp: v}))) for v in (0, 1)]
+                for side in sides]
+        out = {}
+        for p in self.rails(inp):
+            scores = [pass_score(self.devices(), p, lv) for lv in both]
+            most = max(w for w, _ in scores)
+            seen, out[p] = set(), []
+            for side, (w, sig) in zip(sides, scores):
+                if w == most and sig not in seen:
+                    seen.add(sig)
+                    out[p].append(side)
+        return out
+
     # runs
     def edge_run(self, inp, points, tag):
-        """One transient: inp rises at t1 and falls at t2. points: list of
-        (side state, slew index, load index); one copy per point and output,
-        each copy on its own sources."""
+        """One transient: inp rises at t1 and falls at t2. points: list of (side state of every
+        other input, slew index, load index); one copy per point, every output loaded, each copy
+        on its own sources."""
         ramps = [ramp_ns(self.slews[si]) for _, si, _ in points]
         window = 2 * max(ramps) + settle_ns(max(self.loads[li] for _, _, li in points))
         t1, t2 = T1_NS, T1_NS + window
         copies, meta = [], []
         for k, (side, si, li) in enumerate(points):
             ramp = ramp_ns(self.slews[si])
-            for o in self.logic.outputs:
-                pins = dict(self.switching(inp, t1, t2, ramp))
-                pins.update({p: ("dc", v) for p, v in self.side_pins(side).items()})
-                c = Copy(f"p{k}_{o}", pins, {o: self.loads[li]})
-                copies.append(c)
-                meta.append({"name": c.name, "side": side, "si": si, "li": li, "out": o, "ramp": ramp})
+            pins = dict(self.switching(inp, t1, t2, ramp))
+            pins.update({p: ("dc", v) for p, v in self.side_pins(side).items()})
+            c = Copy(f"p{k}", pins, {o: self.loads[li] for o in self.logic.outputs})
+            copies.append(c)
+            meta.append({"name": c.name, "side": side, "si": si, "li": li, "ramp": ramp})
         vecs = []
         for c in copies:
-            vecs.append(f"v({c.name}_{list(c.loads)[0]})".lower())
+            vecs += [f"v({c.name}_{o})".lower() for o in c.loads]
             vecs += [f"i(v{c.name}_{p})".lower() for p, spec in c.pins.items()
                      if spec[0] == "dc" and spec[1] == 1]
             vecs.append(f"i(v{c.name}_vdd)")
@@ -223,24 +347,33 @@ class Cell:
                 "deck": deck(self.ports, self.name, self.netlist, self.corner, copies, analysis, vecs),
                 "folder": str(self.folder / tag)}
 
-    def cap_run(self, inp):
-        """All legal side states as copies, lightest load, one slew."""
+    def cap_run(self, inp, every=False):
+        """Pin capacitance of inp's rails: a copy for each of the rails' most-diffusion side states,
+        or (every) one for each legal side state; lightest load, one slew."""
         ramp = ramp_ns(self.slews[min(CAP_SLEW, len(self.slews) - 1)])
         window = 2 * ramp + settle_ns(self.loads[0])
         t1, t2 = T1_NS, T1_NS + window
-        others = [i for i in self.logic.inputs if i != inp]
-        copies, sides = [], []
-        for k, side in enumerate(self.assignments(others)):
+        if every:
+            sides = self.assignments([i for i in self.logic.inputs if i != inp])
+            use = {p: list(range(len(sides))) for p in self.rails(inp)}
+        else:
+            chosen = self.cap_states(inp)
+            sides = []
+            for s in (s for ss in chosen.values() for s in ss):
+                if s not in sides:
+                    sides.append(s)
+            use = {p: [sides.index(s) for s in ss] for p, ss in chosen.items()}
+        copies = []
+        for k, side in enumerate(sides):
             pins = dict(self.switching(inp, t1, t2, ramp))
             pins.update({p: ("dc", v) for p, v in self.side_pins(side).items()})
             copies.append(Copy(f"k{k}", pins, {o: self.loads[0] for o in self.logic.outputs}))
-            sides.append(side)
         vecs = [f"i(v{c.name}_{p})".lower() for c in copies for p in self.rails(inp)]
         analysis = f"tran 1p {t2 + window + SETTLE_NS:.6g}n 0 {TMAX_PS}p"
-        return {"kind": "cap", "cell": self.name, "inp": inp, "sides": sides, "t1": t1, "t2": t2,
+        return {"kind": "cap", "cell": self.name, "inp": inp, "sides": sides, "use": use, "t1": t1, "t2": t2,
                 "window": window, "deck": deck(self.ports, self.name, self.netlist, self.corner,
                                                copies, analysis, vecs),
-                "folder": str(self.folder / f"cap_{inp}")}
+                "folder": str(self.folder / f"cap_{inp}{'_every' if every else ''}")}
 
     def leak_run(self):
         states = self.logic.states()
@@ -276,40 +409,40 @@ def settled(name, out, v, want, vdd, window, where):
 
 
 def measure_edges(run, cols, cell):
-    """{(side key, slew i, load j, output, output edge): (delay ns, slew ns, energy pJ)}.
+    """{(side key, slew i, load j, output, output edge): (delay ns, slew ns, energy pJ)} of every
+    output that switches in each copy.
 
     Delay from the input at 50% (an ideal ramp: t0 + ramp / 2) to the output
     at 50%; slew 20-80%; energy from every source that delivers it, less
-    leakage and the load's CV2 where it charges the load, split among the
-    outputs that switch.
+    leakage and the CV2 of each load it charges, split among the outputs that
+    switch.
     """
     t = [x * 1e9 for x in spice.vector(cols, "time")]
     vdd, inp = cell.vdd, run["inp"]
     result = {}
     for m in run["copies"]:
-        side, o, load = m["side"], m["out"], cell.loads[m["li"]]
-        switched = {e: [q for q in cell.logic.outputs
-                        if cell.value(q, inp, side, 0) != cell.value(q, inp, side, 1)] for e in (+1, -1)}
-        vout = spice.vector(cols, f"v({m['name']}_{o})".lower())
+        side, load = m["side"], cell.loads[m["li"]]
+        switched = [q for q in cell.logic.outputs if cell.value(q, inp, side, 0) != cell.value(q, inp, side, 1)]
+        if not switched:
+            raise CharError(f"{run['folder']}: copy {m['name']} switches no output")
         for edge, t0 in ((+1, run["t1"]), (-1, run["t2"])):
-            if o not in switched[edge]:
-                continue
-            after = cell.value(o, inp, side, 1 if edge > 0 else 0)
-            oe = +1 if after else -1
             end = t0 + run["window"]
-            settled(m["name"], o, vout[at_index(t, end)], after, vdd, run["window"], run["folder"])
-            t_in = t0 + m["ramp"] / 2
-            t_out = spice.cross(t, vout, vdd / 2, oe, t0)
-            s20 = spice.cross(t, vout, (0.2 if oe > 0 else 0.8) * vdd, oe, t0)
-            s80 = spice.cross(t, vout, (0.8 if oe > 0 else 0.2) * vdd, oe, t0)
             highs = ["vdd"] + [p for p, v in cell.side_pins(side).items() if v == 1]
             e = sum(vdd * spice.integrate(t, delivered(cols, f"{m['name']}_{p}"), t0, end) * 1e-9
                     for p in highs)
             e -= cell.leak_w(side, inp) * (end - t0) * 1e-9
-            if oe > 0:
-                e -= load * 1e-12 * vdd * vdd
-            key = (side_key(side), m["si"], m["li"], o, "rise" if oe > 0 else "fall")
-            result[key] = (t_out - t_in, s80 - s20, e / len(switched[edge]) * 1e12)
+            e -= sum(load * 1e-12 * vdd * vdd for q in switched if cell.value(q, inp, side, 1 if edge > 0 else 0))
+            t_in = t0 + m["ramp"] / 2
+            for o in switched:
+                vout = spice.vector(cols, f"v({m['name']}_{o})".lower())
+                after = cell.value(o, inp, side, 1 if edge > 0 else 0)
+                oe = +1 if after else -1
+                settled(m["name"], o, vout[at_index(t, end)], after, vdd, run["window"], run["folder"])
+                t_out = spice.cross(t, vout, vdd / 2, oe, t0)
+                s20 = spice.cross(t, vout, (0.2 if oe > 0 else 0.8) * vdd, oe, t0)
+                s80 = spice.cross(t, vout, (0.8 if oe > 0 else 0.2) * vdd, oe, t0)
+                key = (side_key(side), m["si"], m["li"], o, "rise" if oe > 0 else "fall")
+                result[key] = (t_out - t_in, s80 - s20, e / len(switched) * 1e12)
     return result
 
 
@@ -318,12 +451,12 @@ def side_key(side):
 
 
 def measure_cap(run, cols, cell):
-    """{pin: (rise pF, fall pF)}: charge over swing, worst side state."""
+    """{pin: (rise pF, fall pF)}: charge over swing, the largest over the copies the pin uses."""
     t = [x * 1e9 for x in spice.vector(cols, "time")]
     true = run["inp"]
     out = {}
-    for k, _ in enumerate(run["sides"]):
-        for p in cell.rails(run["inp"]):
+    for p, ks in run["use"].items():
+        for k in ks:
             i = delivered(cols, f"k{k}_{p}")
             up, dn = (run["t1"], run["t2"]) if p == true else (run["t2"], run["t1"])
             rise = spice.integrate(t, i, up, up + run["window"]) * 1e-9 / cell.vdd * 1e12
@@ -357,6 +490,28 @@ def _run(job):
     return spice.run_waves(job["deck"], job["folder"])
 
 
+def plan_arcs(logic):
+    """{(input, output, sense): (side states over the output's support, held levels)}."""
+    plan = {}
+    for inp in logic.inputs:
+        for o in logic.outputs:
+            held = logic.held(inp, o)
+            for side, sense in logic.sensitising(inp, o):
+                plan.setdefault((inp, o, sense), ([], held))[0].append(side)
+    return plan
+
+
+def screened_delays(got, cell, where):
+    """{edge: [delay at the first grid point, at the last]} of one side state's screening copies."""
+    points = [(0, 0), (len(cell.slews) - 1, len(cell.loads) - 1)]
+    out = {}
+    for e in EDGES:
+        if any(p not in got.get(e, {}) for p in points):
+            raise CharError(f"{where}: no screened {e} delay at the grid points {points}")
+        out[e] = [got[e][p] for p in points]
+    return out
+
+
 def characterise(names, corner, build=ROOT / "build", workers=None):
     """Measure every cell of `names` at `corner`; return {cell: data} for liberty.py."""
     workers = workers or pool_size()
@@ -364,58 +519,60 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
     if folder.exists():
         shutil.rmtree(folder)  # no run folder of an earlier run stays beside these
     cells = {n: Cell(n, Path(build) / "extracted" / f"{n}.spice", corner, folder / n) for n in names}
-    # leakage and pin capacitance first: energies subtract leakage
-    jobs = [c.leak_run() for c in cells.values()]
-    jobs += [c.cap_run(i) for c in cells.values() for i in c.logic.inputs]
-    data = {n: {"leakage": None, "caps": {}, "arcs": {}} for n in names}
-    for job, cols in zip(jobs, run_all(jobs, workers)):
-        c = cells[job["cell"]]
-        if job["kind"] == "leak":
-            c.leak = measure_leak(job, cols, c)
-            data[c.name]["leakage"] = c.leak
-        else:
-            data[c.name]["caps"].update(measure_cap(job, cols, c))
-    # screening: groups (input, output, sense) with several side states
-    plan = {n: {} for n in names}     # cell -> {(inp, out, sense): [side states]}
-    for c in cells.values():
-        for inp in c.logic.inputs:
-            for o in c.logic.outputs:
-                for side, sense in c.logic.sensitising(inp, o):
-                    plan[c.name].setdefault((inp, o, sense), []).append(side)
+    plan = {n: plan_arcs(c.logic) for n, c in cells.items()}
+    # screening: groups (input, output, sense) with several side states, one copy per state of
+    # every other input at two grid points
     screen = []
     for c in cells.values():
         for inp in c.logic.inputs:
-            sides = {side_key(s): s for (i, o, sense), ss in plan[c.name].items()
+            sides = {side_key(s | held): s | held for (i, o, sense), (ss, held) in plan[c.name].items()
                      if i == inp and len(ss) > 1 for s in ss}
             if sides:
                 first, last = (0, 0), (len(c.slews) - 1, len(c.loads) - 1)
-                points = [(s, si, li) for s in sides.values() for si, li in (first, last)]
+                points = [(s, si, li) for s in sides.values() for si, li in dict.fromkeys((first, last))]
                 screen.append(c.edge_run(inp, points, f"screen_{inp}"))
+    # leakage, pin capacitance and screening in one pool; leakage measured first: energies subtract it
+    jobs = [c.leak_run() for c in cells.values()]
+    jobs += [c.cap_run(i) for c in cells.values() for i in c.logic.inputs] + screen
+    data = {n: {"leakage": None, "caps": {}, "arcs": {}} for n in names}
+    done = list(zip(jobs, run_all(jobs, workers)))
+    for job, cols in done:
+        if job["kind"] == "leak":
+            c = cells[job["cell"]]
+            c.leak = measure_leak(job, cols, c)
+            data[c.name]["leakage"] = c.leak
     scr = {}
-    for job, cols in zip(screen, run_all(screen, workers)):
-        for (sk, si, li, o, oe), (d, _, _) in measure_edges(job, cols, cells[job["cell"]]).items():
-            got = scr.setdefault((job["cell"], job["inp"], o), {}).setdefault(sk, {})
-            got[oe] = max(got.get(oe, d), d)
+    for job, cols in done:
+        c = cells[job["cell"]]
+        if job["kind"] == "cap":
+            data[c.name]["caps"].update(measure_cap(job, cols, c))
+        elif job["kind"] == "edge":
+            for (sk, si, li, o, oe), (d, _, _) in measure_edges(job, cols, c).items():
+                scr.setdefault((c.name, job["inp"], o), {}).setdefault(sk, {}).setdefault(oe, {})[(si, li)] = d
     chosen = {n: {} for n in names}
     for c in cells.values():
-        for (inp, o, sense), sides in plan[c.name].items():
+        for (inp, o, sense), (sides, held) in plan[c.name].items():
             keys = [side_key(s) for s in sides]
+            screened = None
             if len(sides) == 1:
                 kept = {e: keys for e in EDGES}
             else:
-                kept = choose_per_edge({k: scr[(c.name, inp, o)][k] for k in keys})
-            chosen[c.name][(inp, o, sense)] = (sides, kept)
-    # tables: one transient per (input, kept side state, slew row), loads as copies
+                screened = {side_key(s): screened_delays(scr.get((c.name, inp, o), {}).get(side_key(s | held), {}),
+                                                         c, f"{c.name} {inp} -> {o}, side state {side_key(s)}")
+                            for s in sides}
+                kept = choose_per_edge({k: {e: max(d[e]) for e in d} for k, d in screened.items()})
+            chosen[c.name][(inp, o, sense)] = (sides, held, kept, screened)
+    # tables: one transient per (input, kept state of every other input, slew row), loads as copies
     runs = {}
     for c in cells.values():
-        for (inp, o, sense), (sides, kept) in chosen[c.name].items():
+        for (inp, o, sense), (sides, held, kept, _) in chosen[c.name].items():
             for side in sides:
                 if not any(side_key(side) in kept[e] for e in EDGES):
                     continue
                 for si in range(len(c.slews)):
-                    key = (c.name, inp, side_key(side), si)
+                    key = (c.name, inp, side_key(side | held), si)
                     if key not in runs:
-                        points = [(side, si, li) for li in range(len(c.loads))]
+                        points = [(side | held, si, li) for li in range(len(c.loads))]
                         runs[key] = c.edge_run(inp, points, f"row_{inp}_{sum(k[0] == c.name for k in runs)}")
     jobs = list(runs.values())
     meas = {}
@@ -423,23 +580,50 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
         for key, v in measure_edges(job, cols, cells[job["cell"]]).items():
             meas[(job["cell"], job["inp"]) + key] = v
     for c in cells.values():
-        for (inp, o, sense), (sides, kept) in chosen[c.name].items():
+        for (inp, o, sense), (sides, held, kept, screened) in chosen[c.name].items():
             used = [s for s in sides if any(side_key(s) in kept[e] for e in EDGES)]
             per_state = {}
             for s in used:
-                sk = side_key(s)
+                sk, fk = side_key(s), side_key(s | held)
                 per_state[sk] = {
-                    f"{what}_{e}": [[meas[(c.name, inp, sk, si, li, o, e)][k] for li in range(len(c.loads))]
+                    f"{what}_{e}": [[meas[(c.name, inp, fk, si, li, o, e)][k] for li in range(len(c.loads))]
                                     for si in range(len(c.slews))]
                     for what, k in (("delay", 0), ("slew", 1), ("energy", 2)) for e in EDGES
                     if sk in kept[e]}
             data[c.name]["arcs"][f"{inp}>{o}>{sense}"] = {
-                "input": inp, "output": o, "sense": sense, "sides": used,
+                "input": inp, "output": o, "sense": sense, "sides": used, "held": held,
                 "kept": {e: [json.loads(k) for k in kept[e]] for e in EDGES},
+                "screened": screened and {e: [[json.loads(k), d[e]] for k, d in screened.items()] for e in EDGES},
                 "tables": arc_tables(per_state, kept)}
     for c in cells.values():
         data[c.name]["slews"], data[c.name]["loads"] = list(c.slews), list(c.loads)
     return data
+
+
+def screening_table(data, corner):
+    """One line per (input, output, sense, output edge): each side state with its screened delays
+    (ps, at the two screening points) and whether it was kept."""
+    lines = [f"# side states at {corner['name']}: delay (ps) at the first and the last grid point "
+             "(fastest slew and lightest load / slowest slew and heaviest load); kept: within 5% of the slowest"]
+    for cell in sorted(data):
+        d = data[cell]
+        lines.append(f"{cell}: grid points ({d['slews'][0]} ns, {d['loads'][0]} pF) / ({d['slews'][-1]} ns, {d['loads'][-1]} pF)")
+        for arc in d["arcs"].values():
+            head = f"  {arc['input']} -> {arc['output']} {arc['sense']:<8}"
+            held = " ".join(f"{k}={v}" for k, v in arc["held"].items())
+            held = f" (held {held})" if held else ""
+            for e in EDGES:
+                if arc["screened"] is None:
+                    state = " ".join(f"{k}={v}" for k, v in arc["sides"][0].items()) or "no side input"
+                    lines.append(f"{head} {e:<4}  {state}: one state, not screened{held}")
+                    continue
+                parts = []
+                for state, (d0, d1) in arc["screened"][e]:
+                    mark = "kept" if state in arc["kept"][e] else "dropped"
+                    text = " ".join(f"{k}={v}" for k, v in state.items())
+                    parts.append(f"{text}: {d0 * 1e3:.1f} / {d1 * 1e3:.1f} {mark}")
+                lines.append(f"{head} {e:<4}  " + "; ".join(parts) + held)
+    return "\n".join(lines) + "\n"
 
 
 def main(names, corner_names, workers, build):
@@ -455,4 +639,5 @@ def main(names, corner_names, workers, build):
         tmp = out.with_name(".tmp.figures.json")
         tmp.write_text(json.dumps(data, indent=1))
         tmp.replace(out)
+        (out.parent / "screening.txt").write_text(screening_table(data, corner))
         liberty.write(Path(build) / "lib" / f"bupal_{corner['name']}.lib", corner, data, Path(build) / "lef")

@@ -1,5 +1,6 @@
 """Cell logic from a recipe's LOGIC: legal states, side states, two-rail Liberty functions, pin swaps."""
 import functools
+import itertools
 import re
 from typing import NamedTuple
 
@@ -230,22 +231,70 @@ class CellLogic:
         """Every legal input state {pin: 0/1}, the first logical input the most significant."""
         return [self.physical(self._assignment(t)) for t in range(1 << len(self.inputs))]
 
-    def sensitising(self, logical_input, output):
-        """Side states under which output depends on logical_input, each with its sense."""
-        if logical_input not in self.inputs:
-            raise LogicError(f"{self.source}: {logical_input!r} is no logical input ({', '.join(self.inputs)})")
+    def _output(self, output):
         if output not in self._tables:
             raise LogicError(f"{self.source}: {output!r} is no output ({', '.join(self.outputs)})")
-        f, bit = self._tables[output], 1 << (len(self.inputs) - 1 - self.inputs.index(logical_input))
+
+    def _arc(self, logical_input, output):
+        if logical_input not in self.inputs:
+            raise LogicError(f"{self.source}: {logical_input!r} is no logical input ({', '.join(self.inputs)})")
+        self._output(output)
+
+    def _bit(self, x):
+        return 1 << (len(self.inputs) - 1 - self.inputs.index(x))
+
+    def _index(self, assignment):
+        return sum(self._bit(x) for x, v in assignment.items() if v)
+
+    def _moves(self, output, logical_input, assignment):
+        """None if output ignores logical_input under assignment (the other inputs), else its sense."""
+        f, t = self._tables[output], self._index(assignment)
+        low, high = f >> t & 1, f >> (t | self._bit(logical_input)) & 1
+        if low == high:
+            return None
+        return "positive" if high else "negative"
+
+    def support(self, output):
+        """Logical inputs the output depends on, in input order."""
+        self._output(output)
+        f, k = self._tables[output], len(self.inputs)
+        full, masks = _masks(k)
+        return [x for i, x in enumerate(self.inputs)
+                if (f & masks[i]) >> (1 << (k - 1 - i)) != f & (full ^ masks[i])]
+
+    def sensitising(self, logical_input, output):
+        """Side states over the output's support under which output depends on logical_input,
+        each with its sense; inputs outside the support are in no state (see held)."""
+        self._arc(logical_input, output)
+        support = self.support(output)
+        if logical_input not in support:
+            return []
+        side = [x for x in support if x != logical_input]
         sides = []
-        for t in range(1 << len(self.inputs)):
-            if t & bit:
-                continue
-            low, high = f >> t & 1, f >> (t | bit) & 1
-            if low != high:
-                state = {x: v for x, v in self._assignment(t).items() if x != logical_input}
-                sides.append(Side(state, "positive" if high else "negative"))
+        for values in itertools.product((0, 1), repeat=len(side)):
+            state = dict(zip(side, values))
+            sense = self._moves(output, logical_input, state)
+            if sense:
+                sides.append(Side(state, sense))
         return sides
+
+    def held(self, logical_input, output):
+        """Levels {input: 0/1} of the inputs outside the output's support while logical_input
+        switches: the one choice under which the input moves the most outputs over the arc's
+        side states, the first such in input order, 0 before 1."""
+        sides = self.sensitising(logical_input, output)
+        if not sides:
+            return {}
+        support = set(self.support(output))
+        free = [x for x in self.inputs if x not in support and x != logical_input]
+        best, most = {}, -1
+        for values in itertools.product((0, 1), repeat=len(free)):
+            fill = dict(zip(free, values))
+            moved = sum(self._moves(q, logical_input, s.state | fill) is not None
+                        for s in sides for q in self.outputs)
+            if moved > most:
+                best, most = fill, moved
+        return best
 
     def when(self, side_state):
         """Liberty when over both rails, e.g. {"B": 1} -> "B&!B_N"; None for no side input."""

@@ -1,18 +1,22 @@
 """bupal.spice and bupal.char over stand-in runs and figures."""
+import itertools
 import json
 import math
 import os
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from fakes import fake_ngspice as install_ngspice
+from test_logic import check_against_brute_force
 
 from bupal import char, liberty, spice
 from bupal.logic import CellLogic
 from bupal.spice import CharError
 
+ROOT = Path(__file__).resolve().parent.parent
 T = [0.0, 1.0, 2.0, 3.0, 4.0]
 RISE = [0.0, 0.3, 0.9, 1.2, 1.2]       # crosses 0.6 V rising at t = 1.5
 FALL = [1.2, 1.2, 0.9, 0.3, 0.0]       # crosses 0.6 V falling at t = 2.5
@@ -216,13 +220,17 @@ TYP = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 
 def test_unused_input_has_no_sensitising_state():
     logic = CellLogic.from_dict(UNUSED)
+    assert check_against_brute_force(logic) == 1
+    assert logic.support("Y") == ["A"]
     assert logic.sensitising("C", "Y") == []
-    assert [s.state for s in logic.sensitising("A", "Y")] == [{"C": 0}, {"C": 1}]
+    # C lies outside Y's support: A's arc has one state, with C held at 0
+    assert [(s.state, s.sense) for s in logic.sensitising("A", "Y")] == [({}, "positive")]
+    assert logic.held("A", "Y") == {"C": 0}
 
 
 def test_unused_input_gets_no_arc(tmp_path, monkeypatch):
     """The whole characteriser over small decks (one grid point): C gets pin capacitance and
-    no arc, no run switches it, and A's arc holds both states of C, screened as one group."""
+    no arc, no run switches it, and A's arc has one state (C held at 0), so nothing is screened."""
     logic = CellLogic.from_dict(UNUSED)
     monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace(GRID={"slew_ns": [0.08], "load_pf": [0.01]}))
     monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: logic))
@@ -234,8 +242,12 @@ def test_unused_input_gets_no_arc(tmp_path, monkeypatch):
 
     data = char.characterise(["tst"], TYP, tmp_path, workers=1)["tst"]
     assert list(data["arcs"]) == ["A>Y>positive"]
-    assert data["arcs"]["A>Y>positive"]["sides"] == [{"C": 0}, {"C": 1}]
-    assert {j["inp"] for j in ran if j["kind"] == "edge"} == {"A"}
+    arc = data["arcs"]["A>Y>positive"]
+    assert arc["sides"] == [{}] and arc["held"] == {"C": 0} and arc["screened"] is None
+    assert arc["kept"] == {"rise": [{}], "fall": [{}]}
+    edges = [j for j in ran if j["kind"] == "edge"]
+    assert {j["inp"] for j in edges} == {"A"} and not any("screen" in j["folder"] for j in edges)
+    assert [m["side"] for j in edges for m in j["copies"]] == [{"C": 0}]
     assert {j["inp"] for j in ran if j["kind"] == "cap"} == {"A", "C"}
     assert set(data["caps"]) == {"A", "A_N", "C", "C_N"} and all(min(c) > 0 for c in data["caps"].values())
     assert len(data["leakage"]) == 4
@@ -272,6 +284,13 @@ def test_arc_tables_fails_on_a_state_not_measured():
 
 # Y = A & (B ^ C): A's arc has two side states of one sense, {B: 0, C: 1} and {B: 1, C: 0}
 PER_EDGE = {"inputs": {"A": "A_N", "B": "B_N", "C": "C_N"}, "outputs": {"Y": "A & (B ^ C)"}}
+PER_EDGE_NET = """.subckt tst A A_N B B_N C C_N Y VDD VSS
+XN1 Y A n VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2 n B C VSS sg13_lv_nmos w=0.5u l=0.13u
+XN3 n B_N C_N VSS sg13_lv_nmos w=0.5u l=0.13u
+XN4 Y A_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends tst
+"""
 
 
 @pytest.mark.parametrize("c0, c1", [(SLOW_RISE, SLOW_FALL), (SLOW_FALL, SLOW_RISE), (SLOW_RISE, SLOW_RISE)],
@@ -279,13 +298,29 @@ PER_EDGE = {"inputs": {"A": "A_N", "B": "B_N", "C": "C_N"}, "outputs": {"Y": "A 
 def test_characterise_screens_per_output_edge(tmp_path, monkeypatch, c0, c1):
     """The whole characteriser over stand-in figures: each edge's tables come from its own slowest
     state, and the arc's when covers both."""
+    figure = {json.dumps({"B": 1, "C": 0}): c0, json.dumps({"B": 0, "C": 1}): c1}
+    arc, ran = stand_in_characterise(tmp_path, monkeypatch, figure, [0.08, 0.3], [0.01, 0.04])
+    want = {e: max(c0[e], c1[e]) for e in char.EDGES}
+    assert arc["tables"]["delay_rise"] == [[want["rise"]] * 2] * 2
+    assert arc["tables"]["delay_fall"] == [[want["fall"]] * 2] * 2
+    assert sorted(map(char.side_key, arc["sides"])) == sorted(figure)
+    for e in char.EDGES:
+        assert {char.side_key(st): d for st, d in arc["screened"][e]} == {k: [f[e]] * 2 for k, f in figure.items()}
+        assert {char.side_key(st) for st in arc["kept"][e]} == {k for k, f in figure.items() if f[e] == want[e]}
+    screen = [j for j in ran if "screen_A" in j["folder"]]
+    assert len(screen) == 1 and len(screen[0]["copies"]) == 4   # two states at two grid points
+
+
+def stand_in_characterise(tmp_path, monkeypatch, figure, slews, loads, skip=None):
+    """characterise over PER_EDGE with stand-in runs: A's delays from figure {side key: {edge: ns}},
+    any other 10 ps; skip: a (side key, slew i, load j) that measures nothing."""
     logic = CellLogic.from_dict(PER_EDGE)
-    monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace(GRID={"slew_ns": [0.08, 0.3], "load_pf": [0.01, 0.04]}))
+    monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace(GRID={"slew_ns": slews, "load_pf": loads}))
     monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: logic))
     (tmp_path / "extracted").mkdir()
-    (tmp_path / "extracted" / "tst.spice").write_text(".subckt tst A A_N B B_N C C_N Y VDD VSS\n.ends tst\n")
-    figure = {json.dumps({"B": 1, "C": 0}): c0, json.dumps({"B": 0, "C": 1}): c1}
-    monkeypatch.setattr(char, "run_all", lambda jobs, workers: [None] * len(jobs))
+    (tmp_path / "extracted" / "tst.spice").write_text(PER_EDGE_NET)
+    ran = []
+    monkeypatch.setattr(char, "run_all", lambda jobs, workers: ran.extend(jobs) or [None] * len(jobs))
     monkeypatch.setattr(char, "measure_leak", lambda job, cols, cell: [(st, 1.0) for st in job["states"]])
     monkeypatch.setattr(char, "measure_cap", lambda job, cols, cell: {p: (1e-3, 1e-3) for p in cell.rails(job["inp"])})
 
@@ -293,16 +328,29 @@ def test_characterise_screens_per_output_edge(tmp_path, monkeypatch, c0, c1):
         out = {}
         for m in job["copies"]:
             sk = char.side_key(m["side"])
-            for e in char.EDGES:
-                d = figure.get(sk, {"rise": 0.01, "fall": 0.01})[e] if job["inp"] == "A" else 0.01
-                out[(sk, m["si"], m["li"], m["out"], e)] = (d, 0.02, 1e-3)
+            if (sk, m["si"], m["li"]) == skip:
+                continue
+            for o, e in itertools.product(cell.logic.outputs, char.EDGES):
+                if cell.value(o, job["inp"], m["side"], 0) != cell.value(o, job["inp"], m["side"], 1):
+                    d = figure.get(sk, {"rise": 0.01, "fall": 0.01})[e] if job["inp"] == "A" else 0.01
+                    out[(sk, m["si"], m["li"], o, e)] = (d, 0.02, 1e-3)
         return out
     monkeypatch.setattr(char, "measure_edges", edges)
-    arc = char.characterise(["tst"], TYP, tmp_path, workers=1)["tst"]["arcs"]["A>Y>positive"]
-    want = {e: max(c0[e], c1[e]) for e in char.EDGES}
-    assert arc["tables"]["delay_rise"] == [[want["rise"]] * 2] * 2
-    assert arc["tables"]["delay_fall"] == [[want["fall"]] * 2] * 2
-    assert sorted(map(char.side_key, arc["sides"])) == sorted(figure)
+    return char.characterise(["tst"], TYP, tmp_path, workers=1)["tst"]["arcs"]["A>Y>positive"], ran
+
+
+def test_characterise_screens_on_a_one_point_grid(tmp_path, monkeypatch):
+    figure = {json.dumps({"B": 1, "C": 0}): SLOW_RISE, json.dumps({"B": 0, "C": 1}): SLOW_FALL}
+    arc, ran = stand_in_characterise(tmp_path, monkeypatch, figure, [0.08], [0.01])
+    assert [len(j["copies"]) for j in ran if "screen_A" in j["folder"]] == [2]
+    assert arc["tables"]["delay_rise"] == [[0.1]] and arc["tables"]["delay_fall"] == [[0.09]]
+
+
+def test_characterise_fails_on_a_state_not_screened(tmp_path, monkeypatch):
+    figure = {json.dumps({"B": 1, "C": 0}): SLOW_RISE, json.dumps({"B": 0, "C": 1}): SLOW_FALL}
+    with pytest.raises(CharError, match=r'A -> Y, side state \{"B": 0, "C": 1\}: no screened rise delay'):
+        stand_in_characterise(tmp_path, monkeypatch, figure, [0.08, 0.3], [0.01, 0.04],
+                              skip=(json.dumps({"B": 0, "C": 1}), 1, 1))
 
 
 @pytest.mark.parametrize("v, want, says", [
@@ -320,3 +368,198 @@ def test_output_at_the_wrong_level_names_both_rails(v, want, says):
 def test_output_within_a_tenth_of_its_rail_passes():
     char.settled("p0_X", "X", 1.2 * 0.9 + 1e-4, 1, 1.2, 2.0, "run")
     char.settled("p0_X", "X", 1.2 * 0.1 - 1e-4, 0, 1.2, 2.0, "run")
+
+
+def test_screening_table_names_each_state_and_its_fate():
+    data = {"tst": {"slews": [0.08, 0.3], "loads": [0.01, 0.04], "arcs": {
+        "A>Y>positive": {"input": "A", "output": "Y", "sense": "positive", "sides": [{"B": 1, "C": 0}],
+                         "held": {}, "kept": {"rise": [{"B": 1, "C": 0}], "fall": [{"B": 0, "C": 1}]},
+                         "screened": {"rise": [[{"B": 1, "C": 0}, [0.05, 0.1]], [{"B": 0, "C": 1}, [0.03, 0.06]]],
+                                      "fall": [[{"B": 1, "C": 0}, [0.02, 0.05]], [{"B": 0, "C": 1}, [0.04, 0.09]]]}},
+        "B>Y>positive": {"input": "B", "output": "Y", "sense": "positive", "sides": [{"A": 1}],
+                         "held": {"D": 0}, "kept": {"rise": [{"A": 1}], "fall": [{"A": 1}]}, "screened": None}}}}
+    lines = char.screening_table(data, TYP).splitlines()
+    assert "A -> Y positive rise  B=1 C=0: 50.0 / 100.0 kept; B=0 C=1: 30.0 / 60.0 dropped" in lines[2]
+    assert "A -> Y positive fall  B=1 C=0: 20.0 / 50.0 dropped; B=0 C=1: 40.0 / 90.0 kept" in lines[3]
+    assert lines[4].endswith("B -> Y positive rise  A=1: one state, not screened (held D=0)")
+    assert len(lines) == 6
+
+
+# a pass pair on P under S, an inverter on Q: P's diffusion grows with S = 1 (W1) or S = 0 (W0)
+PASS_NET = """.subckt pp P P_N S S_N Q Q_N Y VDD VSS
+XN1 P S n VSS sg13_lv_nmos w={w1} l=0.13u
+XN2 P S_N n VSS sg13_lv_nmos w={w0} l=0.13u
+XN3 m Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=1
+XP3 m Q VDD VDD sg13_lv_pmos w=500n l=0.13u
++ m=2
+XN4 Y n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends pp
+"""
+PASS = {"inputs": {"P": "P_N", "S": "S_N", "Q": "Q_N"}, "outputs": {"Y": "!P"}}
+
+
+def pass_cell(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace(GRID={"slew_ns": [0.08], "load_pf": [0.01]}))
+    monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: CellLogic.from_dict(PASS)))
+    (tmp_path / "pp.spice").write_text(text)
+    return char.Cell("pp", tmp_path / "pp.spice", TYP, tmp_path / "run")
+
+
+S0, S1 = {"S": 0, "Q": 0}, {"S": 1, "Q": 0}
+
+
+@pytest.mark.parametrize("w1, w0, want, sides, use", [
+    (1.0, 0.5, [S1], [S1, S0], {"P": [0], "P_N": [1]}),
+    (0.5, 1.0, [S0], [S0], {"P": [0], "P_N": [0]}),
+    (0.5, 0.5, [S0, S1], [S0, S1], {"P": [0, 1], "P_N": [0]}),
+], ids=["s1-wider", "s0-wider", "tie-both"])
+def test_cap_state_most_pass_diffusion(tmp_path, monkeypatch, w1, w0, want, sides, use):
+    """The widest state alone; on a tie, one state of each signature (Q moves nothing at P)."""
+    cell = pass_cell(tmp_path, monkeypatch, PASS_NET.format(w1=f"{w1}u", w0=f"{w0}u"))
+    # P_N reaches no device: every state alike, the first taken
+    assert cell.cap_states("P") == {"P": want, "P_N": [S0]}
+    assert [(d.name, d.w) for d in cell.devices()][2:4] == [("XN3", 0.5), ("XP3", 1.0)]
+    run = cell.cap_run("P")
+    assert run["sides"] == sides and run["use"] == use
+    every = cell.cap_run("P", every=True)
+    assert len(every["sides"]) == 4 and every["use"] == {"P": [0, 1, 2, 3], "P_N": [0, 1, 2, 3]}
+
+
+def test_pass_score_counts_moving_diffusion_only():
+    """A conducting device counts where its far terminal moves or has no level, at each input level."""
+    devs = [char.Device("XN1", "n", "p", "g", "far", 0.5), char.Device("XP1", "p", "p", "h", "far", 0.25),
+            char.Device("XN2", "n", "x", "p", "y", 4.0)]   # the pin is XN2's gate: no diffusion
+    still = [{"p": 0, "g": 1, "h": 1, "far": 1, "x": 0, "y": 0}, {"p": 1, "g": 1, "h": 1, "far": 1, "x": 0, "y": 0}]
+    moving = [dict(still[0], far=0), dict(still[1], far=1)]
+    floating = [dict(still[0], far=None), dict(still[1], far=None)]
+    assert char.pass_score(devs, "P", still)[0] == 0.0
+    assert char.pass_score(devs, "P", moving)[0] == 1.0          # XN1 on at both levels, XP1 off
+    assert char.pass_score(devs, "P", floating)[0] == 1.0
+    h_low = [dict(moving[0], h=0), dict(moving[1], h=0)]
+    assert char.pass_score(devs, "P", h_low)[0] == 1.5           # XP1 on too
+    assert char.pass_score(devs, "P", still)[1] != char.pass_score(devs, "P", moving)[1]
+    with pytest.raises(CharError, match="gate g has no level"):
+        char.pass_score(devs, "P", [{"p": 0, "far": 0}, {"p": 1, "far": 1}])
+
+
+@pytest.mark.parametrize("bad, says", [
+    ("XN4 Y n VSS VSS sg13_lv_nmos w=0.5u l=0.13u", None),
+    ("XN4 Y n VSS sg13_lv_nmos w=0.5u", "cannot read the device line"),
+    ("XN4 Y n VSS VSS sg13_lv_nmos l=0.13u", "has no w"),
+    ("XN4 Y n VSS VSS sg13_lv_nmos w=u0.5 l=0.13u", "is no number"),
+    ("XR1 Y n rppd w=0.5u l=2u", "cannot read the device line"),
+    ("XN4 Y n VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nXN5 P z n VSS sg13_lv_nmos w=0.5u l=0.13u", "has no level"),
+], ids=["good", "short", "no-w", "garbled-w", "resistor", "floating-gate"])
+def test_cap_state_reader_fails(tmp_path, monkeypatch, bad, says):
+    text = PASS_NET.format(w1="1u", w0="0.5u").replace("XN4 Y n VSS VSS sg13_lv_nmos w=0.5u l=0.13u", bad)
+    cell = pass_cell(tmp_path, monkeypatch, text)
+    if says is None:
+        assert cell.cap_states("P")["P"] == [{"S": 1, "Q": 0}]
+        return
+    with pytest.raises(CharError, match=says):
+        cell.cap_states("P")
+
+
+def test_cap_state_without_devices_fails(tmp_path, monkeypatch):
+    with pytest.raises(CharError, match="no MOS device"):
+        pass_cell(tmp_path, monkeypatch, ".subckt pp P P_N S S_N Q Q_N Y VDD VSS\n.ends pp\n").cap_states("P")
+    with pytest.raises(CharError, match="no .subckt pp"):
+        pass_cell(tmp_path, monkeypatch, ".subckt pp P P_N S S_N Q Q_N Y VDD VSS\n").cap_states("P")
+
+
+SWITCH_NET = """.subckt sw P P_N S S_N Y VDD VSS
+XN1 a P VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP1 a P VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XN2 a S b VSS sg13_lv_nmos w=0.5u l=0.13u
+XN3 b S_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XN4 Y b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP4 Y b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends sw
+"""
+
+
+@pytest.mark.parametrize("pins, want", [
+    ({"P": 0, "P_N": 1, "S": 1, "S_N": 0}, {"a": 1, "b": 1, "y": 0}),
+    ({"P": 1, "P_N": 0, "S": 1, "S_N": 0}, {"a": 0, "b": 0, "y": 1}),
+    ({"P": 0, "P_N": 1, "S": 0, "S_N": 1}, {"a": 1, "b": 0, "y": 1}),
+    # S and S_N both high join VDD (through a) to VSS: a, b and so Y have no level
+    ({"P": 0, "P_N": 1, "S": 1, "S_N": 1}, {}),
+], ids=["pass-1", "pass-0", "pulled-down", "fight"])
+def test_switch_levels_through_inverter_and_pass(pins, want):
+    lv = char.switch_levels(char.devices(SWITCH_NET, "sw", "t"), pins)
+    assert {n: lv[n] for n in ("a", "b", "y") if n in lv} == want
+
+
+# one copy, both outputs loaded: Y crosses 50% 0.1 ns after each input edge, Y_N 0.15 ns after it
+PAIR = {"inputs": {"A": "A_N"}, "outputs": {"Y": "A", "Y_N": "!A"}}
+
+
+def test_one_copy_measures_every_output_that_switches(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace(GRID={"slew_ns": [0.06], "load_pf": [0.01]}))
+    monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: CellLogic.from_dict(PAIR)))
+    (tmp_path / "pr.spice").write_text(".subckt pr A A_N Y Y_N VDD VSS\n.ends pr\n")
+    cell = char.Cell("pr", tmp_path / "pr.spice", TYP, tmp_path / "run")
+    cell.leak = [({"A": 0, "A_N": 1}, 0.0), ({"A": 1, "A_N": 0}, 0.0)]
+    points = [({}, 0, 0)]
+    run = cell.edge_run("A", points, "row")
+    assert len(run["copies"]) == 1 and "Cp0_Y " in run["deck"] and "Cp0_Y_N " in run["deck"]
+    t1, t2, w = run["t1"], run["t2"], run["window"]
+    t = [0.0, t1, t1 + 0.05, t1 + 0.1, t1 + 0.15, t1 + 1.0, t1 + 1.01, t2, t2 + 0.05, t2 + 0.1, t2 + 0.15,
+         t2 + 1.0, t2 + 1.01, t2 + w + 0.1]
+    rise = [0, 0, 0, 0.6, 1.2, 1.2, 1.2, 1.2, 1.2, 0.6, 0, 0, 0, 0]          # Y: 50% at t0 + 0.1
+    fall = [1.2, 1.2, 1.2, 1.2, 0.6, 0, 0, 0, 0, 0, 0.6, 1.2, 1.2, 1.2]    # Y_N: 50% at t0 + 0.15
+    ivdd = [0, 0, -120e-6, -120e-6, -120e-6, -120e-6, 0, 0, -120e-6, -120e-6, -120e-6, -120e-6, 0, 0]
+    cols = {"time": [x * 1e-9 for x in t], "v(p0_y)": rise, "v(p0_y_n)": fall, "i(vp0_vdd)": ivdd}
+    got = char.measure_edges(run, cols, cell)
+    ramp = char.ramp_ns(0.06)
+    assert set(got) == {("{}", 0, 0, "Y", "rise"), ("{}", 0, 0, "Y_N", "fall"),
+                        ("{}", 0, 0, "Y", "fall"), ("{}", 0, 0, "Y_N", "rise")}
+    assert got[("{}", 0, 0, "Y", "rise")][0] == pytest.approx(0.1 - ramp / 2)
+    assert got[("{}", 0, 0, "Y_N", "fall")][0] == pytest.approx(0.15 - ramp / 2)
+    # 1.2 V x 120 uA x (0.025 + 0.95 + 0.005) ns = 141.12 fJ, less the rising output's load
+    # 0.01 pF x 1.44 V2 = 14.4 fJ, split between the two outputs: 63.36 fJ each, on either edge
+    for o, e in itertools.product(("Y", "Y_N"), char.EDGES):
+        assert got[("{}", 0, 0, o, e)][2] == pytest.approx(0.06336)
+
+
+FA_NETLIST = ROOT / "build" / "extracted" / "cpl_fa_1.spice"
+
+
+def fa_cell(folder):
+    assert FA_NETLIST.is_file(), f"{FA_NETLIST} missing: the build stage makes it"
+    return char.Cell("cpl_fa_1", FA_NETLIST, TYP, folder)
+
+
+def test_fa_carry_states_alike(tmp_path):
+    """CI -> CO and CO_N at typ, one grid point: A=0 B=1 and A=1 B=0 both pass CI through the same
+    carry device, so the choice moves each edge's delay by under 2 ps or 1%."""
+    cell = fa_cell(tmp_path)
+    states = [s.state for s in cell.logic.sensitising("CI", "CO")]
+    assert states == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+    si, li = 1, 1
+    row = cell.edge_run("CI", [(s, si, li) for s in states], "row")
+    leak = cell.leak_run()
+    ran = char.run_all([leak, row], 2)
+    cell.leak = char.measure_leak(leak, ran[0], cell)
+    got = char.measure_edges(row, ran[1], cell)
+    for o, e in itertools.product(("CO", "CO_N"), char.EDGES):
+        d = [got[(char.side_key(s), si, li, o, e)][0] * 1e3 for s in states]
+        print(f"\ncpl_fa_1 {TYP['name']} CI -> {o} {e}, slew {cell.slews[si]} ns, load {cell.loads[li]} pF: "
+              f"A=0 B=1 {d[0]:.2f} ps, A=1 B=0 {d[1]:.2f} ps")
+        assert abs(d[0] - d[1]) < 2 or abs(d[0] - d[1]) < 0.01 * max(d), (o, e, d)
+
+
+def test_fa_pin_cap_state_against_every_state(tmp_path):
+    """cpl_fa_1 at typ: each pin's capacitance from its most-diffusion states within 5% of the
+    largest over every legal state of the other inputs."""
+    cell = fa_cell(tmp_path)
+    jobs = [cell.cap_run(i, every=every) for i in cell.logic.inputs for every in (False, True)]
+    caps = [char.measure_cap(j, cols, cell) for j, cols in zip(jobs, char.run_all(jobs, 2))]
+    for (chosen, every), j in zip(zip(caps[::2], caps[1::2]), jobs[::2]):
+        for p in cell.rails(j["inp"]):
+            state = ", ".join(" ".join(f"{k}={v}" for k, v in s.items()) for s in cell.cap_states(j["inp"])[p])
+            print(f"\ncpl_fa_1 {TYP['name']} pin {p}: states {state}: rise {chosen[p][0] * 1e3:.2f} fall "
+                  f"{chosen[p][1] * 1e3:.2f} fF; every state, largest: rise {every[p][0] * 1e3:.2f} fall "
+                  f"{every[p][1] * 1e3:.2f} fF")
+            for k in (0, 1):   # above: the same state in another transient, within its time steps
+                assert every[p][k] * 0.95 <= chosen[p][k] <= every[p][k] * 1.01, (p, k)
