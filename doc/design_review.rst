@@ -46,8 +46,8 @@ budget, measured figures in Bupal recorded figures.
      - all side states of cpl_cla4_1 on a 7x7 grid: about 113,000 transients a corner, hours on 2 cores
      - high
      - sensitising states, screening, per-cell grid, one transient a slew row with loads as copies
-     - side states: tests/test_logic.py (brute force, 2-bit carry look-ahead); screening: a stand-in cell in tests/test_char.py only
-     - open: no drawn cell has a timing group with more than one side state, so screening has run only on a stand-in in a unit test; step 4 shows it on cpl_fa_1
+     - side states: tests/test_logic.py (brute force, 2- and 4-bit carry look-ahead); per-edge screening: tests/test_char.py (stand-in figures, both orders); on cpl_fa_1, ``make lib`` at commit 8aa37a8 (build/char/CORNER/screening.txt): A -> CO keeps B=1 CI=0 for the rise (173.1 / 2183.9 ps at the two points) and drops B=0 CI=1 (42.2 / 1754.5 ps), and the reverse for the fall; CI -> CO's two states agree to 0.1 ps and both stay
+     - shown on cpl_fa_1 (step 4); cpl_cla4_1 projects over its share (Bupal stage budget)
    * - R6
      - no stage budget: CI near 60 min on 2 cores, no stage to blame
      - medium
@@ -123,9 +123,9 @@ budget, measured figures in Bupal recorded figures.
    * - N1
      - cpl_cla4_1: 1,088 sensitising states a corner, about 3.5 h on 2 cores against a 10 min share
      - high
-     - side states over each output's support only; 5% rule among support states
-     - don't-care flip test (under 2 ps or 1%); budget projected again from the generator's counts
-     - open: step 4
+     - side states over each output's support only, other inputs held to propagate; 5% rule among support states; pin capacitance from the state that loads the pin most
+     - tests/test_logic.py (support, states and held levels against brute force on the 2- and 4-bit look-ahead); tests/test_char.py: cpl_fa_1 CI -> CO and CI -> CO_N under {A=0, B=1} and {A=1, B=0}, the pair that only decides which of A, B is high, within 2 ps or 1% (equal to 0.01 ps at typ); the chosen-state pin capacitance within 5% of all states on cpl_fa_1; 4 central cells 509 s on 2 cores (Bupal stage budget)
+     - fixed in the characteriser; cpl_cla4_1 still projects 4.3x to 42x over its share: next cuts in Bupal stage budget
    * - N2
      - ORFS fill leaves Activ and GatPoly below density: routed DRC fails
      - high
@@ -142,5 +142,7 @@ budget, measured figures in Bupal recorded figures.
      - a 0.57 um pin landing has no on-track Via1 at some Metal2 phases
      - medium
      - Metal1 landing at least 0.625 um; a second y position for the second access point
-     - geometry test: on-track Via1 positions per phase on every drawn pin
-     - open: step 4
+     - tests/test_pinaccess.py: a 0.625 x 0.70 um landing holds 2 on-track positions at all 7 phases, one
+       grid step narrower misses a phase, one step shorter holds 1; every cpl_fa_1 pin holds 2 or more
+       at 7 phases x 2 flips
+     - fixed for cpl_fa_1; the three earlier cells' pins are 0.26 um columns until step 7

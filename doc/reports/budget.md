@@ -72,3 +72,26 @@ state; a 4 x 4 grid where the tables bend little (/ 1.56). With these, cpl_fa_1 
 to 1.8 min (run E basis) or 2.3 to 4.6 min (run A basis), and cpl_cla4_1 to about 25 min (run E)
 or about 63 min (run A) on 2 cores, over the 10-minute share on either basis: cpl_cla4_1 also
 needs its side states enumerated over each output's support only (Bupal design review, N1).
+
+## Characterise at the full adder's size
+
+Run G: `taskset -c 0,1 .venv/bin/python -m bupal char cpl_xor2_1 cpl_fa_1 cpl_s2d_1 cpl_d2s_1`,
+both corners, the characteriser of commit 8aa37a8 on the netlists extracted at 5c6be60 (cpl_fa_1
+34 devices), while other jobs ran on the other six cores: wall 509 s, user 983 s, 25,180
+device-copy-rows, 0.0395 CPU-s per device-copy-row. cpl_fa_1 is 89% of the rows: 60 table rows of
+5 copies, 3 screening transients of 8 copies and 5 capacitance copies a corner, 34 devices each.
+The share is 600 s: 91 s (15%) to spare.
+
+cpl_cla4_1, projected from run G's cost and the state counts of tests/cases/cla4_logic.toml
+(carries C1 to C3 and CO of the CPL 16x16 multiplier paper's 4-bit look-ahead, section 2) under the
+support-only rule: 341 distinct side states (1,088 without it), 70 devices assumed, a 5 x 5 grid.
+
+| tabulated states | device-copy-rows, both corners | 2 cores | against the 600 s share |
+|---|---|---|---|
+| all 341 kept (the held-input variants have near-equal delays) | 1.29 M | about 7.1 h | 42x over |
+| 9, one a timing group (lower bound) | 131,000 | about 43 min | 4.3x over |
+
+Next cuts, in order: one side state per prime implicant of each arc's Boolean difference, other
+inputs held (54 states: 17 to 69 min); one of any states within 1% of each other at both
+screening points; cheaper transients (a 50 ps step cap ran one cpl_fa_1 deck 45% faster, its
+accuracy against signoff's arcs not yet measured); a 4 x 4 grid where the tables bend little.
