@@ -1,0 +1,89 @@
+"""The chain bench (benches/chain.sp) outside signoff: the deck behind a header of one corner's models
+and the netlists named, in its own run folder; prints the figures that signoff reads from the same deck.
+
+    python -m bupal.chain --corner typ_1p20V_25C --out build/chain NETLIST...
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import spice
+from .errors import BupalError
+from .rules import ROOT
+
+BENCH = ROOT / "benches" / "chain.sp"
+MEAS = re.compile(r"^\.meas\s+tran\s+([a-z]\w*)\s", re.M)
+# the figures the locked rows and the report read; the deck prints more
+FIGURES = ("cpl_fa_1_ps_per_bit", "cpl_fa_1_fj_per_bit", "kit_fa_ps_per_bit", "kit_fa_fj_per_bit", "fo4_ps")
+
+
+def kit_spice():
+    """The kit's pre-layout netlists of sg13g2_stdcell."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise BupalError(f"{path}: kit netlists missing")
+    return path
+
+
+def deck(corner, netlists, bench=BENCH):
+    """The deck text: corner lines and one .include a netlist ahead of the bench, as signoff places them."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise BupalError(f"chain: {bench} missing")
+    lines = [f"* chain at {corner['name']}", *spice.corner_lines(corner)]
+    for n in netlists:
+        n = Path(n)
+        if not n.is_file():
+            raise BupalError(f"chain: netlist {n} missing")
+        lines.append(f'.include "{n.resolve()}"')
+    # the bench's own title line becomes a comment under ours
+    return "\n".join(lines) + "\n" + bench.read_text()
+
+
+def measured(text):
+    """Names of the deck's .meas lines, in order."""
+    return MEAS.findall(text)
+
+
+def run(corner, netlists, folder, bench=BENCH, names=None):
+    """Run the bench at one corner; {figure: value} for every .meas of the deck, or for `names`."""
+    text = deck(corner, netlists, bench)
+    want = list(names) if names is not None else measured(text)
+    log = spice.run(text, folder, name="chain.sp")
+    return spice.figures(fold(log), want, f"chain {corner['name']}: {Path(folder) / 'chain.log'}")
+
+
+def fold(log):
+    """ngspice's measure lines (`name   =  1.2e-11 from= ...`) as `name = 1.2e-11`."""
+    out = []
+    for line in log.splitlines():
+        m = re.match(r"^\s*([a-z]\w*)\s*=\s*(\S+)(\s|$)", line)
+        out.append(f"{m[1]} = {m[2]}" if m else line)
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m bupal.chain")
+    ap.add_argument("netlists", nargs="+", help="netlists of cpl_fa_1, cpl_s2d_1 and the kit cells")
+    ap.add_argument("--corner", action="append", help="default: every locked corner")
+    ap.add_argument("--out", default="build/chain", help="run folders, one a corner (default build/chain)")
+    a = ap.parse_args(argv)
+    try:
+        corners = {c["name"]: c for c in spice.corners()}
+        for name in a.corner or list(corners):
+            if name not in corners:
+                raise BupalError(f"chain: unknown corner {name} ({', '.join(corners)})")
+            got = run(corners[name], a.netlists, Path(a.out) / name)
+            for k in FIGURES:
+                print(f"{name} {k} = {got[k]:.6g}")
+    except BupalError as e:
+        print(f"bupal: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -16,6 +16,7 @@ sign-off command `signoff`; the IHP SG13G2 kit under `$PDK_ROOT`.
 | cell | pins | function | drawn |
 |---|---|---|---|
 | cpl_xor2_1 | A A_N B B_N -> X X_N | X = A ^ B | yes |
+| cpl_fa_1 | A A_N B B_N CI CI_N -> S S_N CO CO_N | S = A ^ B ^ CI, CO = majority | yes |
 | cpl_s2d_1 | A -> Y Y_N | Y = A, Y_N = !A, edges matched | yes |
 | cpl_d2s_1 | A A_N -> Y | Y = A | yes |
 

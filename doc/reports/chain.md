@@ -1,0 +1,159 @@
+# Chain: ten-stage carry chains, cpl_fa_1 against the kit's cells
+
+Use case: the datapath team's question, whether a ripple carry of cpl_fa_1 beats the same adder made
+from sg13g2_stdcell, per bit, in ps, in FO4 and in fJ, at both locked corners, post-layout.
+
+Accept: the signoff bench `chain` prints `cpl_fa_1_ps_per_bit`, `cpl_fa_1_fj_per_bit`,
+`kit_fa_ps_per_bit`, `kit_fa_fj_per_bit` and `fo4_ps` at both corners on extracted netlists (the
+stretch rows chain_cpl_* and chain_kit_* and the goals chain_delay_vs_kit, chain_energy_vs_kit read
+them); OpenSTA's figure for the same path stands beside each; the cpl_fa_1 delay and energy lie
+within [0.67, 1.5] of the hand estimate (tests/test_chain.py).
+
+## Bench
+
+benches/chain.sp, one deck a corner:
+
+- cpl_fa_1: 10 stages, CO/CO_N of stage k into CI/CI_N of stage k+1; carry in from cpl_s2d_1 (Y/Y_N
+  into stage 1's CI/CI_N); an eleventh stage loads the tenth; A = 1, B = 0 from ideal sources, so
+  every stage propagates; sums open.
+- Kit full adder a bit: P = sg13g2_xor2_1(A, B), G = sg13g2_and2_1(A, B), CO = sg13g2_a21o_1 with CI
+  on A1 (the faster input in the kit's Liberty), P on A2, G on B1, i.e. CO = (P & CI) | G; S =
+  sg13g2_xor2_1(P, CI). Single rail, carry in from sg13g2_buf_1; 10 stages and a load stage as above.
+- Carry in: a straight ramp of 50 ps 20-80% on cpl_s2d_1's A and on sg13g2_buf_1's A, rising at
+  1 ns and falling at 7 ns; each edge has a 6 ns window, and every carry crossing must fall inside
+  its window (a carry that does not switch fails the run).
+- Per bit: stages 2..9, (t(carry 9) - t(carry 1)) / 8 at 50%, i.e. the mean of their stage
+  delays, for each rail (cpl: CO, CO_N; kit: CO) and each edge of that node. `ps_per_bit` is the
+  worst of them. The deck also prints the slowest single stage of 2..10 (`cpl_stage_max_ps`,
+  `kit_stage_max_ps`).
+- Energy: every source of a chain integrated over each window: the cells' VDD (the load stage's
+  included), the driver's VDD, the A/B sources and the step source. `fj_per_bit` = the mean of the
+  rise and fall windows over 10 bits: one operation is one carry-in edge. The windows hold leakage
+  too; `cpl_static_nw` and `kit_static_nw` print it (at most 0.02 fJ and 0.12 fJ a bit a window).
+- FO4: sg13g2_inv_1 (signoff's extraction, as the kit row) driving four copies, each loaded by
+  four, edge shaped by two FO4 stages; mean of the rise and fall delays.
+
+signoff supplies every cell the deck names as it extracts it, the kit's cells included
+(`signoff extract` served them: build/extracted/sg13g2_{xor2_1,and2_1,a21o_1,buf_1,inv_1}.spice).
+So the kit row is post-layout; no 'tool:' row is needed.
+
+## Figures
+
+Extracted netlists (signoff's extraction of the layout at commit 8aa37a8). FO4 = `fo4_ps` of the
+same run: 66.14 ps typ, 104.39 ps slow. OpenSTA on the project's Liberty (build/lib) for
+cpl_fa_1 and on the kit's Liberty for the kit row, same path, same divide.
+
+| chain | corner | ngspice ps/bit | FO4/bit | STA ps/bit | STA FO4/bit | STA / ngspice | fJ/bit/op |
+|---|---|---|---|---|---|---|---|
+| cpl_fa_1 | typ_1p20V_25C | 149.42 | 2.26 | 170.47 | 2.58 | 1.141 | 49.26 |
+| cpl_fa_1 | slow_1p08V_125C | 248.30 | 2.38 | 283.96 | 2.72 | 1.144 | 39.35 |
+| kit cells | typ_1p20V_25C | 111.88 | 1.69 | 124.16 | 1.88 | 1.110 | 18.30 |
+| kit cells | slow_1p08V_125C | 179.48 | 1.72 | 195.78 | 1.88 | 1.091 | 14.75 |
+
+cpl_fa_1 / kit: delay 1.34 typ, 1.38 slow; energy 2.69 typ, 2.67 slow. The start vector does not
+beat the kit's cells; the sizing loop (step 5) is where that is decided.
+
+Table error on diffusion inputs (cpl_fa_1): STA reads 14.1% (typ) and 14.4% (slow) above ngspice.
+The Liberty's CI and CI_N pin capacitances are 24.1 and 25.0 fF (typ), taken at the state that
+loads the pin most; how the 14% splits between pin capacitance and table was not measured. The
+kit's Liberty reads 9-11% above the extracted kit chain and within 1.3% of the kit's pre-layout
+netlists (below).
+
+Per rail and edge, ps/bit (ngspice, extracted):
+
+| corner | CO rise | CO fall | CO_N rise | CO_N fall | kit CO rise | kit CO fall |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 149.42 | 145.72 | 145.98 | 149.10 | 106.51 | 111.88 |
+| slow_1p08V_125C | 248.30 | 242.26 | 242.78 | 247.76 | 171.46 | 179.48 |
+
+Energy per bit per operation, rise / fall windows (fJ): cpl_fa_1 48.89 / 49.64 typ, 39.02 /
+39.68 slow; kit 17.87 / 18.73 typ, 14.53 / 14.98 slow.
+
+Reference rows, not signed off:
+
+| netlists | corner | cpl_fa_1 ps/bit | fJ/bit | kit ps/bit | fJ/bit | fo4_ps |
+|---|---|---|---|---|---|---|
+| cpl_fa_1 schematic (filled CDL), rest extracted | typ_1p20V_25C | 113.73 | 36.70 | 111.88 | 18.30 | 66.14 |
+| cpl_fa_1 schematic (filled CDL), rest extracted | slow_1p08V_125C | 186.86 | 28.90 | 179.48 | 14.75 | 104.39 |
+| kit pre-layout (kit's spice netlists) | typ_1p20V_25C | | | 122.56 | 20.12 | 78.15 |
+| kit pre-layout (kit's spice netlists) | slow_1p08V_125C | | | 194.09 | 16.06 | 121.38 |
+
+Layout costs cpl_fa_1 31% (typ) and 33% (slow) in delay: the extraction adds about 5.7 fF of wiring
+to each carry net (CO of one stage and CI of the next, 2.0 fF of it CI to CI_N) and 2.6 fF to each
+carry pass node, on about 16 fF of devices.
+
+The kit's cells run faster extracted than from the kit's spice netlists although the device sizes
+and diffusion areas agree (sg13g2_inv_1: same w, ad, pd). The extracted devices carry
+pre_layout=0, and the kit's models (sg13g2_moslv_parm.lib) then drop their own estimate of layout
+capacitance (lov 9 nm and dlq 20 nm smaller for the nMOS); Magic's wiring puts back less than that
+on these cells. The same extracted netlists with pre_layout=1 give fo4_ps 88.16, kit 142.71 ps and
+cpl_fa_1 176.41 ps at typ (a check run, counting both). Both rows of the table come from the same
+extraction, so their ratio holds; the absolute figures are as low as signoff's extraction makes
+them. The kit's pre-layout FO4 (78.15, 121.38 ps) is near the 76.9 and 119.4 ps that the
+architecture quotes for the kit's netlist.
+
+## Hand estimate
+
+tests/test_chain.py::test_hand_estimate_of_cpl_chain, typ. Per bit: the carry inverter's
+C V / 2 I on the next stage's carry input (its drains, the pass diffusion on CI, the channels of
+the carry and sum pass devices that are on, through them the carry and sum pass nodes with their
+restorer and inverter gates, and the extracted wiring of CO, CI and both pass nodes), plus the carry
+pass device's C V / 2 I on its pass node against the restorer pMOS. Currents are effective drive
+currents (I_H + I_L) / 2 ("The effective drive current in CMOS inverters", Na et al., IEDM 2002):
+188.1 uA/um nMOS, 95.0 uA/um pMOS; capacitances per um from full-swing charge: gate 1.69 (n) and
+1.43 (p) fF/um, drain 0.91 (n) and 0.75 (p) fF/um (tests/cases/chain/devices.sp, sg13_lv_nmos and
+sg13_lv_pmos at typ, default diffusion). Energy: C V^2 of the nodes that rise in one operation, 11
+stages over 10 bits, drivers and crowbar current left out.
+
+| figure | hand | ngspice | ngspice / hand |
+|---|---|---|---|
+| cpl_fa_1_ps_per_bit, typ | 170.3 | 149.42 | 0.88 |
+| cpl_fa_1_fj_per_bit, typ | 45.23 | 49.26 | 1.09 |
+
+Without the wiring the same estimate gives 107.4 ps and 27.9 fJ against the schematic chain's
+113.73 ps and 36.70 fJ.
+
+The fake-cell cases of the same file run the deck on behavioural cells whose edges take known
+times: the worst of CO/CO_N and rise/fall is picked whichever is slowest (four orders, and both
+orders for the kit), FO4 is the mean of both edges, and a carry that never switches or switches
+past its window fails the run.
+
+## Transistor counts
+
+| source | devices | nMOS | pMOS | note |
+|---|---|---|---|---|
+| schematic, cells/cpl_fa_1/cpl_fa_1.cdl, device lines | 30 | 18 | 12 | restorers on |
+| schematic, m counted (carry pass m = carry_nf = 2) | 34 | 22 | 12 | as the vector sets it |
+| extracted, signoff's netlist | 34 | 22 | 12 | each carry pass finger a device |
+| paper, CPL full adder | 28 | | | "A 3.8ns CMOS 16x16 Multiplier Using Complementary Pass Transistor Logic", section 2 |
+| paper, CMOS full adder | 40 | | | the same, section 2; cmos_fa_1 not drawn yet |
+
+By group (schematic, m counted): propagate pass 4 n and restorer 2 p; P/P_N buffers 4; sum pass 4 n
+and restorer 2 p; sum inverters 4; carry pass 8 n (4 devices of 2 fingers) and restorer 2 p; carry
+inverters 4. The paper's text gives only the totals; the Bupal architecture (section 1, cpl_fa_1
+circuit) puts the difference of the 30 device lines to 28 on the propagate restorer. The paper's
+pass devices have a 0 V threshold (its section 4), which this kit lacks; hence the restorers.
+
+## Runs
+
+Commit 8aa37a8 with this work uncommitted in the work tree (benches/chain.sp, the `chain` block of
+signoff/bupal.toml, bupal/chain.py, benches/chain.v, benches/sta_chain.tcl); 8 cores visible, every
+ngspice run one thread.
+
+- ngspice, extracted: `signoff sim signoff/bupal.toml chain` (both corners side by side, 52 s wall).
+- STA: `STA_TOP=chain_cpl STA_LIBERTY=build/lib/bupal_CORNER.lib sta -no_splash -exit
+  benches/sta_chain.tcl` and `STA_TOP=chain_kit
+  STA_LIBERTY=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib sta
+  -no_splash -exit benches/sta_chain.tcl`; build/lib as the characteriser of 8aa37a8 wrote it.
+- Hand estimate: `.venv/bin/python -m pytest -q -s tests/test_chain.py` (prints both figures).
+- Schematic reference: `.venv/bin/python -m bupal.chain --corner CORNER NETLISTS`, with cpl_fa_1
+  from cells/cpl_fa_1/cpl_fa_1.cdl filled by bupal.cdl.fill from cells/cpl_fa_1/sizing.toml, device
+  lines as XMN/XMP subcircuit calls without ng=1, and build/extracted/cpl_s2d_1.spice and
+  build/extracted/sg13g2_*.spice; commit 47f3610, same vector.
+- Kit pre-layout reference: the same command with
+  $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice for the kit's cells,
+  commit 47f3610.
+- pre_layout=1 check: the same command at typ on copies of build/extracted/{cpl_fa_1,cpl_s2d_1,
+  sg13g2_*}.spice with pre_layout=0 replaced by pre_layout=1, commit 8aa37a8.
+
+cmos_fa_1 has no chain yet: the rows chain_cmos_* print "not measured" and stay pending.
