@@ -161,16 +161,21 @@ def mid_y(r, length):
     return (r.t("height") - length) // 2 // r.grid * r.grid
 
 
-def s_m1_width(b, r, below):
+def free_lines(b, r, layer, width, space=None):
+    """One free vertical line of a layer, or two a space apart."""
     y, x = mid_y(r, FREE_LENGTH), margin(r)
-    b.rect("Metal1", x, y, x + value(r, "m1_width", below), y + FREE_LENGTH)
+    b.rect(layer, x, y, x + width, y + FREE_LENGTH)
+    if space is not None:
+        x += width + space
+        b.rect(layer, x, y, x + width, y + FREE_LENGTH)
+
+
+def s_m1_width(b, r, below):
+    free_lines(b, r, "Metal1", value(r, "m1_width", below))
 
 
 def s_m1_space(b, r, below):
-    y, x, w = mid_y(r, FREE_LENGTH), margin(r), r.m1_width
-    b.rect("Metal1", x, y, x + w, y + FREE_LENGTH)
-    x += w + value(r, "m1_space", below)
-    b.rect("Metal1", x, y, x + w, y + FREE_LENGTH)
+    free_lines(b, r, "Metal1", r.m1_width, value(r, "m1_space", below))
 
 
 def s_m1_wide_space(b, r, below):
@@ -290,15 +295,11 @@ def s_m1_via1_endcap(b, r, below):
 
 
 def s_m2_width(b, r, below):
-    y, x = mid_y(r, FREE_LENGTH), margin(r)
-    b.rect("Metal2", x, y, x + value(r, "m2_width", below), y + FREE_LENGTH)
+    free_lines(b, r, "Metal2", value(r, "m2_width", below))
 
 
 def s_m2_space(b, r, below):
-    y, x, w = mid_y(r, FREE_LENGTH), margin(r), r.m2_width
-    b.rect("Metal2", x, y, x + w, y + FREE_LENGTH)
-    x += w + value(r, "m2_space", below)
-    b.rect("Metal2", x, y, x + w, y + FREE_LENGTH)
+    free_lines(b, r, "Metal2", r.m2_width, value(r, "m2_space", below))
 
 
 def s_m2_via1_encl(b, r, below):
