@@ -113,19 +113,6 @@ class Builder:
         t = kdb.Text(net, kdb.Trans((x1 + x2) // 2, (y1 + y2) // 2))
         self.cell.shapes(self.li["Metal1.text"]).insert(t)
 
-    def via1(self, x, y, m2="h"):
-        """Via1 at (x, y): Metal1 0.21 um across, its endcaps above and below; Metal2 with its
-        endcaps along a horizontal ("h") or vertical ("v") wire."""
-        r = self.r
-        v, e, c = r.via1_size // 2, r.m2_via1_endcap, r.m2_via1_encl
-        self.rect("Via1", x - v, y - v, x + v, y + v)
-        self.rect("Metal1", x - v - r.m1_via1_encl, y - v - r.m1_via1_endcap,
-                  x + v + r.m1_via1_encl, y + v + r.m1_via1_endcap)
-        if m2 == "h":
-            self.rect("Metal2", x - v - e, y - v - c, x + v + e, y + v + c)
-        else:
-            self.rect("Metal2", x - v - c, y - v - e, x + v + c, y + v + e)
-
     def via1_cut(self, x, y):
         v = self.r.via1_size // 2
         self.rect("Via1", x - v, y - v, x + v, y + v)

@@ -33,7 +33,8 @@ NETS = {
 CHANNELS = [["B_N", "B"], ["A", "A_N", "CO_N"], ["CO", "CI", "CI_N", "S_N"], ["S"]]
 OUTPUTS = {"CO_N": ("carry", "out_l"), "CO": ("carry", "out_r"), "S_N": ("sum", "out_l"),
            "S": ("sum", "out_r")}
-# Metal2 tracks; over the channels only the outer ones, so that the landing band stays clear
+# Metal2 tracks, and the band of the pin landings: clear of Metal2 on 0.94 and 2.43 um by M2.b,
+# so that a router's via lands anywhere in it
 TRACKS = (530, 940, 1350, 1760, 2430, 2840, 3250)
 BAND = (1250, 2120)
 M2_PITCH = 420   # the flow platform's Metal2 tracks (make_tracks.tcl)
@@ -280,10 +281,11 @@ def draw(b, s):
             if not sites:
                 raise BupalError(f"cpl_fa_1: no via fits net {net} in the {key} section")
             terms.setdefault(net, []).append(sites)
+    clear = r.m2_width // 2 + r.m2_space   # a trunk over a landing keeps M2.b from its band
     for name, (x1, x2) in landing.items():
         xm = via_x(r, x1, x2)
         terms.setdefault(name, []).append([(xm, y, r.via1_size + 2 * r.m1_via1_encl) for y in TRACKS
-                                          if landing_fits(r, y) and not BAND[0] - 310 < y < BAND[1] + 310])
+                                          if landing_fits(r, y) and not BAND[0] - clear < y < BAND[1] + clear])
     bands = list(landing.values()) + [(p[0], p[2]) for p in pins.values()]
     for net, vias in route(b, terms, bands).items():
         for xv, yv, across, m2dir in vias:
