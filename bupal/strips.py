@@ -241,7 +241,7 @@ def s_psd_pact_encl(b, r, below):
 
 
 def via_row(b, x, y, n=1, size=None, space=None, m1_side=None, m1_end=None, m2_side=None, m2_end=None):
-    """A row of n Via1 from x, y in one Metal1 pad (endcaps above and below, as Builder.via1)
+    """A row of n Via1 from x, y in one Metal1 pad (endcaps above and below)
     and one Metal2 pad (endcaps left and right), each with an arm for its area rule.
 
     Pads are drawn around vias of the table's size, so a smaller via keeps them. Each arm,
