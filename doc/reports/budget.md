@@ -95,3 +95,19 @@ Next cuts, in order: one side state per prime implicant of each arc's Boolean di
 inputs held (54 states: 17 to 69 min); one of any states within 1% of each other at both
 screening points; cheaper transients (a 50 ps step cap ran one cpl_fa_1 deck 45% faster, its
 accuracy against signoff's arcs not yet measured); a 4 x 4 grid where the tables bend little.
+
+## With cpl_fa_1 drawn, characterised and signed off
+
+Run H: `bash .ci/run` on a clean clone beside the sign-off folder, `taskset -c 0,1`, empty HOME,
+commit b62baa4, while other jobs ran on the other six cores; exit 0.
+
+| stage | share (min) | 2 cores (s) |
+|---|---|---|
+| build | 1 | 9 |
+| characterise (four central cells, both corners) | 10 | 472 |
+| views | 1 | 0 |
+| variant (12 sizing vectors, drc and lvs) | in slack | 258 |
+| block | 9 | not built |
+| pytest | 6 | 102 |
+| signoff, whole, with two faults | 20 | 175 |
+| total, with installs | 60 | 1029 |
