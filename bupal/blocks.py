@@ -287,7 +287,7 @@ def pass_section(b, s, strips, gates, x0=0):
         x = xs[-1] + 2 * ext + r.act_space
     off = max(r.m1_pad + r.m1_space, ext + r.polycont_act_space + r.cont_size // 2)
     xb, xbn = cols[0][0][0] - off, cols[-1][-1][0] + off
-    y_mid = (L.s_bot + L.s_top) // 2
+    y_mid = (L.s_bot + L.s_top) // 2 // r.grid * r.grid
     for g, kind in gs:
         if kind == "lo":
             b.poly(g, L.bar_lo - g2, L.s_top + r.poly_endcap)
