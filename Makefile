@@ -13,7 +13,7 @@ VIEWS := $(CLI) bupal/blocks.py bupal/verilog.py bupal/libread.py bupal/spice.py
 views = build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef
 
 .DELETE_ON_ERROR:
-.PHONY: all cells extract lib verilog views test clean $(CELLS)
+.PHONY: all cells extract lib verilog views test loop clean $(CELLS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=build/lib/bupal_%.lib)
 NETS := $(CELLS:%=build/extracted/%.spice)
@@ -58,6 +58,11 @@ $(call views,$(1)) &: $(filter-out %/__pycache__,$(wildcard cells/$(1)/*)) tech/
 $(1): $(call views,$(1))
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rule,$(c))))
+
+# sizing loop of one cell: make loop CELL=cpl_xor2_1 SEED=1 BUDGET=40 [WORKERS=4] [WRITE=1]
+loop:
+	@test -n "$(CELL)" -a -n "$(SEED)" -a -n "$(BUDGET)" || { echo "make loop: needs CELL=, SEED= and BUDGET=" >&2; exit 2; }
+	$(PYTHON) -m bupal loop $(CELL) --seed $(SEED) --budget $(BUDGET) $(if $(WORKERS),--workers $(WORKERS)) $(if $(WRITE),--write)
 
 # ci stages
 test:

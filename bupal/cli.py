@@ -1,4 +1,4 @@
-"""python -m bupal: gen, char, views, static, study."""
+"""python -m bupal: gen, char, views, static, study, loop."""
 import argparse
 import os
 import sys
@@ -61,6 +61,14 @@ def main(argv=None):
     v.add_argument("--out", default="build", help="build folder (default build)")
     st = sub.add_parser("study", help="study decks of benches/: figures in build/study/NAME/figures.txt")
     st.add_argument("case", nargs="?", default="all")
+    lp = sub.add_parser("loop", help="sizing loop of a cell: tables in build/loop/CELL/seedN/tables.txt")
+    lp.add_argument("cell")
+    lp.add_argument("--seed", type=int, required=True)
+    lp.add_argument("--budget", type=int, required=True, help="candidates, a repeat of an earlier vector included")
+    lp.add_argument("--workers", type=int, help="evaluations at a time (default: from CPU affinity and cgroup quota)")
+    lp.add_argument("--batch", type=int, help="candidates a batch (default: cells/CELL/loop.toml)")
+    lp.add_argument("--write", action="store_true",
+                    help="write the chosen vector to cells/CELL/sizing.toml and the report to doc/reports/loop_CELL.md")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "static":
@@ -72,6 +80,9 @@ def main(argv=None):
         elif a.cmd == "study":
             from . import study
             study.main(a.case)
+        elif a.cmd == "loop":
+            from . import loop
+            loop.main(a.cell, a.seed, a.budget, a.workers, a.batch, a.write)
         elif a.cmd == "views":
             from . import verilog
             verilog.main(a.cells or names(), a.out)
