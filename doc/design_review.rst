@@ -70,8 +70,8 @@ budget, measured figures in Bupal recorded figures.
      - issues too large to close; DRC is 85% of a loop evaluation
      - low
      - two-cell steps (Bupal architecture, section 14); one run_drc.py a loop batch
-     - sizing loop runs
-     - steps split; one DRC a batch open (step 5)
+     - bupal/loop.py: each batch's candidates side by side in one GDS, one pinned ``run_drc.py --no_density --mp 1``; tests/test_loop.py: a Metal1 sliver in the second candidate's box is charged to it alone (real DRC run)
+     - fixed (step 5)
    * - R10
      - strips fail on density and latch-up, markers misattributed: no rule entry can pass
      - medium
@@ -82,14 +82,14 @@ budget, measured figures in Bupal recorded figures.
      - the loop dies on a restorer-off reject case; the worker count changes the chosen point
      - medium
      - three outcomes; fixed seeded batches; the same rounded values ranked and printed
-     - loop accept test: 1 and 3 workers byte-equal
-     - open: step 5
+     - tests/test_loop.py: the three outcomes from a stand-in evaluator, a stand-in that raises stops the loop with one line; same seed, same chosen point and byte-equal tables; 1 and 3 workers byte-equal, on a stand-in and on a real cpl_d2s_1 run; tests/test_pareto.py: unequal figures in both orders, ties, a point dominated in area only, NaN or missing figures
+     - fixed (step 5)
    * - R12
      - ideal sources on CPL inputs hide the pass network's charge; the loop favours devices a _1 stage cannot drive
      - medium
      - score in context; energy from every supply
-     - sizing loop context benches
-     - open: step 5
+     - bupal/evaluate.py and benches/loop_*.sp: cpl_fa_1 in a three-stage segment of itself after cpl_s2d_1, cpl_xor2_1 after cpl_s2d_1 loading two copies of its own A pair, the converters between sg13g2_inv_1; tests/test_evaluate.py: energy against ngspice's own integration, the segment's carry arcs against a plain six-stage chain within 1%
+     - fixed (step 5)
    * - R13
      - one listed miss makes pytest exit 1: CI red, signoff never runs whole
      - high
@@ -136,8 +136,8 @@ budget, measured figures in Bupal recorded figures.
      - a worst-arc loop score follows B->CO and rejects the wide carry pass device
      - medium
      - full adders scored on the ripple path B->CO + 6 x CI->CO + CI->S
-     - test: the chosen point's chain figure no worse than the start vector's
-     - open: step 5
+     - tests/test_evaluate.py: the ripple score takes each arc's worst edge and rail; the committed cpl_fa_1's worst carry delay a bit in a six-stage chain is no worse than the start vector's, at both corners. Post-layout, B->CO is about 2.1 x CI->CO at the start vector (typ), not the schematic study's 1.19
+     - fixed (step 5)
    * - N4
      - a 0.57 um pin landing has no on-track Via1 at some Metal2 phases
      - medium

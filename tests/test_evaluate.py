@@ -330,9 +330,10 @@ def test_extract_without_signoff_fails(tmp_path, monkeypatch):
 
 # second figure: the segment's carry arcs against a plain six-stage chain deck
 
-def plain_chain(tmp_path):
+def plain_chain(tmp_path, fa=None, corner=None):
     """Per bit over stages 2..5 of six cpl_fa_1 after cpl_s2d_1 (A = 1, B = 0), each carry rail and edge,
     measured by ngspice, as the chain bench measures them."""
+    fa, corner = fa or netlist("cpl_fa_1"), corner or TYP
     stages = [f"Xf{k} a an b bn c{k - 1} cn{k - 1} s{k} sn{k} c{k} cn{k} vdd 0 cpl_fa_1" for k in range(1, 7)]
     meas = []
     for k in (1, 5):
@@ -344,12 +345,12 @@ def plain_chain(tmp_path):
         for e in ("r", "f"):
             meas.append(f".meas tran {rail}_{e}_ps param = {{(t_{rail}5_{e} - t_{rail}1_{e}) / 4 * 1e12}}")
     deck = "\n".join([
-        "* six cpl_fa_1 in a carry chain", *spice.corner_lines(TYP),
-        *[f'.include "{netlist(c)}"' for c in ("cpl_fa_1", "cpl_s2d_1")],
+        "* six cpl_fa_1 in a carry chain", *spice.corner_lines(corner),
+        f'.include "{fa}"', f'.include "{netlist("cpl_s2d_1")}"',
         ".param tr = {50p / 0.6}", "Vdd vdd 0 {vdd}", "Va a 0 {vdd}", "Van an 0 0", "Vb b 0 0", "Vbn bn 0 {vdd}",
         "Vin in 0 pwl(0 0 1n 0 {1n + tr} {vdd} 4n {vdd} {4n + tr} 0)", "Xs2d in c0 cn0 vdd 0 cpl_s2d_1",
         *stages, ".tran 10p 7n", *meas, ".control", "set num_threads=1", ".endc", ".end", ""])
-    log = spice.run(deck, tmp_path / "plain", name="plain.sp")
+    log = spice.run(deck, tmp_path / f"plain_{Path(fa).parent.name}_{corner['name']}", name="plain.sp")
     return spice.figures(chain.fold(log), ["c_r_ps", "c_f_ps", "cn_r_ps", "cn_f_ps"], "plain chain")
 
 
@@ -393,3 +394,20 @@ def test_energy_against_ngspice_integration(tmp_path):
     print(f"energy per operation at typ: {got['energy_fj']:.3f} fJ; ngspice integ {e}")
     assert got["energy_fj"] == pytest.approx((e["e1"] + e["e2"]) / 2 * 1e15, rel=0.005)
     assert got["energy_fj"] > 0
+
+
+def test_chosen_point_no_slower_in_the_chain_than_the_start(tmp_path):
+    """The loop's ripple score picks wide carry pass devices that B->CO alone would reject: the
+    committed cpl_fa_1's worst carry delay per bit in a chain is no worse than the start vector's
+    (tests/cases/cpl_fa_1_start.toml), at both corners."""
+    p = subprocess.run([sys.executable, "-m", "bupal", "gen", "cpl_fa_1", "--sizing",
+                        str(ROOT / "tests" / "cases" / "cpl_fa_1_start.toml"), "--out", str(tmp_path / "start")],
+                       cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stderr
+    start, lvs = ev.extract("cpl_fa_1", tmp_path / "start", tmp_path / "start_run")
+    assert start, lvs
+    for corner in spice.corners():
+        chosen = max(plain_chain(tmp_path, corner=corner).values())
+        before = max(plain_chain(tmp_path, start, corner).values())
+        print(f"{corner['name']}: chosen {chosen:.1f} ps a bit, start {before:.1f} ps a bit")
+        assert chosen <= before
