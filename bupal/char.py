@@ -26,6 +26,8 @@ TMAX_PS = 20.0                                # time-step cap; trtol below resol
 TRTOL = 0.5
 SETTLE_NS_PER_PF = 25.0                       # settle time per pF of load (8 x 3 kOhm)
 SETTLE_NS = 2.0                               # settle time with no load
+STEADY = 0.01                                 # an output within 1% of its rail before the second edge
+STRETCHES = 3                                 # a transient's window doubled at most this often
 T1_NS = 0.2                                   # first input edge
 
 
@@ -240,6 +242,10 @@ def deck(ports, cell, netlist, corner, copies, analysis, vectors):
     return "\n".join(lines) + "\n"
 
 
+class Unsettled(CharError):
+    """An output still moving when the next input edge comes: the window is too short."""
+
+
 class Cell:
     """One cell at one corner: its logic, netlist ports, grid and run folders."""
 
@@ -319,12 +325,12 @@ class Cell:
         return out
 
     # runs
-    def edge_run(self, inp, points, tag):
+    def edge_run(self, inp, points, tag, stretch=1):
         """One transient: inp rises at t1 and falls at t2. points: list of (side state of every
         other input, slew index, load index); one copy per point, every output loaded, each copy
-        on its own sources."""
+        on its own sources; stretch multiplies the settle time."""
         ramps = [ramp_ns(self.slews[si]) for _, si, _ in points]
-        window = 2 * max(ramps) + settle_ns(max(self.loads[li] for _, _, li in points))
+        window = 2 * max(ramps) + stretch * settle_ns(max(self.loads[li] for _, _, li in points))
         t1, t2 = T1_NS, T1_NS + window
         copies, meta = [], []
         for k, (side, si, li) in enumerate(points):
@@ -342,7 +348,7 @@ class Cell:
             vecs.append(f"i(v{c.name}_vdd)")
         # a fast output edge can fall inside a slow input ramp: one step cap for every row
         analysis = f"tran 1p {t2 + window + SETTLE_NS:.6g}n 0 {TMAX_PS}p"
-        return {"kind": "edge", "cell": self.name, "inp": inp, "copies": meta,
+        return {"kind": "edge", "cell": self.name, "inp": inp, "copies": meta, "args": (inp, points, tag, stretch),
                 "t1": t1, "t2": t2, "window": window,
                 "deck": deck(self.ports, self.name, self.netlist, self.corner, copies, analysis, vecs),
                 "folder": str(self.folder / tag)}
@@ -408,6 +414,13 @@ def settled(name, out, v, want, vdd, window, where):
     raise CharError(f"{where}: {name} output {out} {got} {window:.3g} ns after the edge; the logic expects {rail}")
 
 
+def steady(v, level, vdd, where):
+    """Unsettled unless v lies within STEADY of the rail of level (0 or 1)."""
+    if abs(v - level * vdd) > STEADY * vdd:
+        raise Unsettled(f"{where} at {v:.4g} V, not yet within {STEADY:.0%} of {'VDD' if level else 'VSS'}, "
+                        "when the input falls")
+
+
 def measure_edges(run, cols, cell):
     """{(side key, slew i, load j, output, output edge): (delay ns, slew ns, energy pJ)} of every
     output that switches in each copy.
@@ -436,6 +449,8 @@ def measure_edges(run, cols, cell):
             for o in switched:
                 vout = spice.vector(cols, f"v({m['name']}_{o})".lower())
                 after = cell.value(o, inp, side, 1 if edge > 0 else 0)
+                if edge < 0:
+                    steady(vout[at_index(t, t0)], 1 - after, vdd, f"{run['folder']}: {m['name']} output {o}")
                 oe = +1 if after else -1
                 settled(m["name"], o, vout[at_index(t, end)], after, vdd, run["window"], run["folder"])
                 t_out = spice.cross(t, vout, vdd / 2, oe, t0)
@@ -476,6 +491,26 @@ def measure_leak(run, cols, cell):
         p += sum(v * cell.vdd * delivered(cols, f"s{k}_{pin}")[0] for pin, v in st.items())
         out.append((st, p * 1e12))
     return out
+
+
+def measured(jobs, cells, workers):
+    """[(job, edges)]: each edge run measured; a run whose outputs had not settled before its second
+    edge runs again with its window doubled, at most STRETCHES times."""
+    out, todo = {}, list(enumerate(jobs))
+    for _ in range(STRETCHES + 1):
+        again = []
+        for (k, job), cols in zip(todo, run_all([j for _, j in todo], workers)):
+            try:
+                out[k] = (job, measure_edges(job, cols, cells[job["cell"]]))
+            except Unsettled as e:
+                inp, points, tag, stretch = job["args"]
+                if stretch >= 2 ** STRETCHES:
+                    raise CharError(f"{e}; still so with the window stretched {stretch}x") from None
+                again.append((k, cells[job["cell"]].edge_run(inp, points, tag, 2 * stretch)))
+        if not again:
+            break
+        todo = again
+    return [out[k] for k in range(len(jobs))]
 
 
 def run_all(jobs, workers):
@@ -531,9 +566,9 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
                 first, last = (0, 0), (len(c.slews) - 1, len(c.loads) - 1)
                 points = [(s, si, li) for s in sides.values() for si, li in dict.fromkeys((first, last))]
                 screen.append(c.edge_run(inp, points, f"screen_{inp}"))
-    # leakage, pin capacitance and screening in one pool; leakage measured first: energies subtract it
+    # leakage and pin capacitance first: energies subtract leakage
     jobs = [c.leak_run() for c in cells.values()]
-    jobs += [c.cap_run(i) for c in cells.values() for i in c.logic.inputs] + screen
+    jobs += [c.cap_run(i) for c in cells.values() for i in c.logic.inputs]
     data = {n: {"leakage": None, "caps": {}, "arcs": {}} for n in names}
     done = list(zip(jobs, run_all(jobs, workers)))
     for job, cols in done:
@@ -541,14 +576,13 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
             c = cells[job["cell"]]
             c.leak = measure_leak(job, cols, c)
             data[c.name]["leakage"] = c.leak
-    scr = {}
     for job, cols in done:
-        c = cells[job["cell"]]
         if job["kind"] == "cap":
-            data[c.name]["caps"].update(measure_cap(job, cols, c))
-        elif job["kind"] == "edge":
-            for (sk, si, li, o, oe), (d, _, _) in measure_edges(job, cols, c).items():
-                scr.setdefault((c.name, job["inp"], o), {}).setdefault(sk, {}).setdefault(oe, {})[(si, li)] = d
+            data[job["cell"]]["caps"].update(measure_cap(job, cols, cells[job["cell"]]))
+    scr = {}
+    for job, edges in measured(screen, cells, workers):
+        for (sk, si, li, o, oe), (d, _, _) in edges.items():
+            scr.setdefault((job["cell"], job["inp"], o), {}).setdefault(sk, {}).setdefault(oe, {})[(si, li)] = d
     chosen = {n: {} for n in names}
     for c in cells.values():
         for (inp, o, sense), (sides, held) in plan[c.name].items():
@@ -576,8 +610,8 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
                         runs[key] = c.edge_run(inp, points, f"row_{inp}_{sum(k[0] == c.name for k in runs)}")
     jobs = list(runs.values())
     meas = {}
-    for job, cols in zip(jobs, run_all(jobs, workers)):
-        for key, v in measure_edges(job, cols, cells[job["cell"]]).items():
+    for job, edges in measured(jobs, cells, workers):
+        for key, v in edges.items():
             meas[(job["cell"], job["inp"]) + key] = v
     for c in cells.values():
         for (inp, o, sense), (sides, held, kept, screened) in chosen[c.name].items():

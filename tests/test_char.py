@@ -563,3 +563,39 @@ def test_fa_pin_cap_state_against_every_state(tmp_path):
                   f"{every[p][1] * 1e3:.2f} fF")
             for k in (0, 1):   # above: the same state in another transient, within its time steps
                 assert every[p][k] * 0.95 <= chosen[p][k] <= every[p][k] * 1.01, (p, k)
+
+
+
+@pytest.mark.parametrize("v, level, ok", [(1.2 * 0.99 + 1e-9, 1, True), (1.2 * 0.99 - 1e-4, 1, False),
+                                          (1.2 * 0.01 - 1e-9, 0, True), (1.2 * 0.01 + 1e-4, 0, False)])
+def test_output_within_a_hundredth_of_its_rail_before_the_second_edge(v, level, ok):
+    if ok:
+        char.steady(v, level, 1.2, "run")
+    else:
+        with pytest.raises(char.Unsettled, match="not yet within 1%"):
+            char.steady(v, level, 1.2, "run")
+
+
+def test_unsettled_run_runs_again_with_its_window_doubled(monkeypatch):
+    cell = SimpleNamespace(edge_run=lambda inp, points, tag, stretch: {"cell": "c", "args": (inp, points, tag, stretch)})
+    jobs = [cell.edge_run("A", [0], "row_A_0", 1), cell.edge_run("B", [1], "row_B_0", 1)]
+    runs = []
+    monkeypatch.setattr(char, "run_all", lambda js, workers: runs.append([j["args"] for j in js]) or [None] * len(js))
+
+    def measure(job, cols, c):
+        if job["args"][0] == "B" and job["args"][3] < 4:
+            raise char.Unsettled("B still moving")
+        return {"stretch": job["args"][3]}
+    monkeypatch.setattr(char, "measure_edges", measure)
+    got = char.measured(jobs, {"c": cell}, 1)
+    assert [j["args"][0] for j, _ in got] == ["A", "B"]      # results in job order
+    assert [e["stretch"] for _, e in got] == [1, 4]
+    assert [[a[0] for a in r] for r in runs] == [["A", "B"], ["B"], ["B"]]
+
+
+def test_run_that_never_settles_fails(monkeypatch):
+    cell = SimpleNamespace(edge_run=lambda inp, points, tag, stretch: {"cell": "c", "args": (inp, points, tag, stretch)})
+    monkeypatch.setattr(char, "run_all", lambda js, workers: [None] * len(js))
+    monkeypatch.setattr(char, "measure_edges", lambda job, cols, c: (_ for _ in ()).throw(char.Unsettled("stuck")))
+    with pytest.raises(CharError, match="stretched 8x"):
+        char.measured([cell.edge_run("A", [0], "r", 1)], {"c": cell}, 1)
