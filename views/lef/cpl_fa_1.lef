@@ -80,7 +80,7 @@ MACRO cpl_fa_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 18.745 0.550 19.005 3.210 ;
+        RECT 18.745 0.625 19.005 3.175 ;
         RECT 19.005 1.250 19.370 2.120 ;
     END
   END CO
@@ -90,7 +90,7 @@ MACRO cpl_fa_1
     PORT
       LAYER Metal1 ;
         RECT 9.930 1.250 10.295 2.120 ;
-        RECT 10.295 0.550 10.555 3.210 ;
+        RECT 10.295 0.625 10.555 3.175 ;
     END
   END CO_N
   PIN VDD
@@ -100,10 +100,10 @@ MACRO cpl_fa_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 28.320 4.000 ;
-        RECT 2.440 2.270 2.700 3.560 ;
-        RECT 7.320 2.270 7.580 3.560 ;
-        RECT 10.805 2.270 11.065 3.560 ;
-        RECT 18.235 2.270 18.495 3.560 ;
+        RECT 2.440 2.310 2.700 3.560 ;
+        RECT 7.320 2.310 7.580 3.560 ;
+        RECT 10.805 2.235 11.065 3.560 ;
+        RECT 18.235 2.235 18.495 3.560 ;
         RECT 22.035 2.270 22.295 3.560 ;
         RECT 26.915 2.270 27.175 3.560 ;
     END
@@ -115,10 +115,10 @@ MACRO cpl_fa_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 28.320 0.220 ;
-        RECT 2.440 0.220 2.700 1.150 ;
-        RECT 7.320 0.220 7.580 1.150 ;
-        RECT 10.805 0.220 11.065 1.150 ;
-        RECT 18.235 0.220 18.495 1.150 ;
+        RECT 2.440 0.220 2.700 1.215 ;
+        RECT 7.320 0.220 7.580 1.215 ;
+        RECT 10.805 0.220 11.065 1.225 ;
+        RECT 18.235 0.220 18.495 1.225 ;
         RECT 22.035 0.220 22.295 1.150 ;
         RECT 26.915 0.220 27.175 1.150 ;
     END
@@ -126,80 +126,80 @@ MACRO cpl_fa_1
   OBS
     LAYER Metal1 ;
       RECT 1.915 0.425 2.205 0.635 ;
-      RECT 1.930 0.635 2.190 3.210 ;
-      RECT 2.440 1.505 2.700 1.715 ;
-      RECT 2.440 1.715 2.700 1.765 ;
-      RECT 2.700 1.555 3.240 1.715 ;
-      RECT 2.980 1.715 3.240 2.345 ;
-      RECT 2.980 2.345 4.370 2.505 ;
-      RECT 2.980 2.505 3.240 3.130 ;
-      RECT 3.420 0.400 3.680 2.165 ;
-      RECT 3.860 0.440 5.900 0.600 ;
-      RECT 3.860 0.600 4.120 1.090 ;
-      RECT 4.370 0.855 4.630 2.555 ;
-      RECT 4.880 0.855 5.140 2.985 ;
-      RECT 5.390 0.855 5.650 1.950 ;
-      RECT 5.390 1.950 6.780 2.110 ;
-      RECT 5.390 2.110 5.650 2.160 ;
-      RECT 5.900 0.440 6.160 1.495 ;
-      RECT 6.340 0.400 6.600 1.770 ;
-      RECT 6.780 1.555 7.320 1.715 ;
-      RECT 6.780 1.715 7.040 3.130 ;
-      RECT 7.320 1.505 7.580 1.765 ;
-      RECT 7.830 0.550 8.090 3.210 ;
-      RECT 10.805 1.505 11.065 1.715 ;
-      RECT 10.805 1.715 11.065 1.765 ;
-      RECT 11.065 1.555 11.605 1.715 ;
-      RECT 11.345 1.715 11.605 2.345 ;
-      RECT 11.345 2.345 13.755 2.505 ;
-      RECT 11.345 2.505 11.605 3.130 ;
-      RECT 11.785 0.400 12.045 2.165 ;
+      RECT 1.930 0.635 2.190 3.250 ;
+      RECT 2.440 1.640 2.700 1.850 ;
+      RECT 2.440 1.850 2.700 1.900 ;
+      RECT 2.700 1.690 3.240 1.850 ;
+      RECT 2.980 1.850 3.240 2.480 ;
+      RECT 2.980 2.480 4.370 2.640 ;
+      RECT 2.980 2.640 3.240 3.165 ;
+      RECT 3.420 0.400 3.680 2.300 ;
+      RECT 3.860 0.440 6.160 0.600 ;
+      RECT 3.860 0.600 4.120 1.155 ;
+      RECT 4.370 0.920 4.630 2.690 ;
+      RECT 4.880 0.920 5.140 2.985 ;
+      RECT 5.390 0.920 5.650 2.085 ;
+      RECT 5.390 2.085 6.780 2.245 ;
+      RECT 5.390 2.245 5.650 2.295 ;
+      RECT 5.900 0.600 6.160 1.905 ;
+      RECT 6.340 0.400 6.600 1.905 ;
+      RECT 6.780 1.690 7.320 1.850 ;
+      RECT 6.780 1.850 7.040 3.165 ;
+      RECT 7.320 1.640 7.580 1.900 ;
+      RECT 7.830 0.615 8.090 3.250 ;
+      RECT 10.805 1.470 11.065 1.680 ;
+      RECT 10.805 1.680 11.065 1.730 ;
+      RECT 11.065 1.520 11.605 1.680 ;
+      RECT 11.345 1.680 11.605 2.310 ;
+      RECT 11.345 2.310 13.755 2.470 ;
+      RECT 11.345 2.470 11.605 3.275 ;
+      RECT 11.785 0.400 12.045 2.130 ;
       RECT 12.225 0.440 14.525 0.600 ;
-      RECT 12.225 0.600 12.485 1.090 ;
-      RECT 12.735 0.855 12.995 2.345 ;
-      RECT 13.245 0.855 13.505 1.905 ;
-      RECT 13.755 0.855 14.015 2.555 ;
+      RECT 12.225 0.600 12.485 1.070 ;
+      RECT 12.735 0.835 12.995 2.310 ;
+      RECT 13.245 0.835 13.505 1.905 ;
+      RECT 13.755 0.835 14.015 2.520 ;
       RECT 14.265 0.600 14.525 2.985 ;
       RECT 14.775 0.440 16.815 0.600 ;
       RECT 14.775 0.600 15.035 2.575 ;
-      RECT 15.285 0.855 15.545 1.950 ;
-      RECT 15.285 1.950 17.695 2.110 ;
-      RECT 15.285 2.110 15.545 2.160 ;
-      RECT 15.795 0.855 16.055 1.495 ;
-      RECT 16.305 0.855 16.565 1.950 ;
-      RECT 16.815 0.440 17.075 1.090 ;
-      RECT 17.255 0.400 17.515 1.770 ;
+      RECT 15.285 0.835 15.545 1.915 ;
+      RECT 15.285 1.915 17.695 2.075 ;
+      RECT 15.285 2.075 15.545 2.125 ;
+      RECT 15.795 0.835 16.055 1.495 ;
+      RECT 16.305 0.835 16.565 1.915 ;
+      RECT 16.815 0.440 17.075 1.070 ;
+      RECT 17.255 0.400 17.515 1.735 ;
       RECT 17.515 0.425 17.545 0.635 ;
-      RECT 17.695 1.555 18.235 1.715 ;
-      RECT 17.695 1.715 17.955 3.130 ;
-      RECT 18.235 1.505 18.495 1.765 ;
-      RECT 22.035 1.355 22.295 1.565 ;
-      RECT 22.035 1.565 22.295 1.615 ;
-      RECT 22.295 1.405 22.835 1.565 ;
-      RECT 22.575 1.565 22.835 2.195 ;
-      RECT 22.575 2.195 23.965 2.355 ;
-      RECT 22.575 2.355 22.835 3.130 ;
+      RECT 17.695 1.520 18.235 1.680 ;
+      RECT 17.695 1.680 17.955 3.275 ;
+      RECT 18.235 1.470 18.495 1.730 ;
+      RECT 22.035 1.370 22.295 1.580 ;
+      RECT 22.035 1.580 22.295 1.630 ;
+      RECT 22.295 1.420 22.835 1.580 ;
+      RECT 22.575 1.580 22.835 2.210 ;
+      RECT 22.575 2.210 23.965 2.370 ;
+      RECT 22.575 2.370 22.835 3.155 ;
       RECT 22.985 0.425 23.015 0.635 ;
-      RECT 23.015 0.400 23.275 2.015 ;
+      RECT 23.015 0.400 23.275 2.030 ;
       RECT 23.455 0.440 25.495 0.600 ;
       RECT 23.455 0.600 23.715 1.905 ;
-      RECT 23.965 0.780 24.225 2.405 ;
-      RECT 24.475 0.780 24.735 2.985 ;
-      RECT 24.985 0.780 25.245 1.800 ;
-      RECT 24.985 1.800 26.375 1.960 ;
-      RECT 24.985 1.960 25.245 2.010 ;
-      RECT 25.495 0.440 25.755 1.015 ;
-      RECT 25.935 0.400 26.195 1.620 ;
-      RECT 26.375 1.405 26.915 1.565 ;
-      RECT 26.375 1.565 26.635 3.130 ;
-      RECT 26.915 1.355 27.175 1.615 ;
+      RECT 23.965 0.785 24.225 2.420 ;
+      RECT 24.475 0.785 24.735 2.985 ;
+      RECT 24.985 0.785 25.245 1.815 ;
+      RECT 24.985 1.815 26.375 1.975 ;
+      RECT 24.985 1.975 25.245 2.025 ;
+      RECT 25.495 0.440 25.755 1.020 ;
+      RECT 25.935 0.400 26.195 1.635 ;
+      RECT 26.375 1.420 26.915 1.580 ;
+      RECT 26.375 1.580 26.635 3.155 ;
+      RECT 26.915 1.370 27.175 1.630 ;
     LAYER Via1 ;
       RECT 0.305 2.335 0.495 2.525 ;
       RECT 1.110 0.845 1.300 1.035 ;
       RECT 1.965 0.435 2.155 0.625 ;
       RECT 3.455 1.665 3.645 1.855 ;
       RECT 4.915 2.745 5.105 2.935 ;
-      RECT 5.935 1.255 6.125 1.445 ;
+      RECT 5.935 1.665 6.125 1.855 ;
       RECT 6.375 0.845 6.565 1.035 ;
       RECT 7.865 0.845 8.055 1.035 ;
       RECT 8.535 2.745 8.725 2.935 ;
@@ -223,9 +223,9 @@ MACRO cpl_fa_1
       RECT 3.405 1.660 3.695 1.860 ;
       RECT 3.450 1.860 3.650 2.330 ;
       RECT 4.865 2.740 14.540 2.940 ;
-      RECT 5.885 1.250 6.175 1.450 ;
+      RECT 5.885 1.660 6.175 1.860 ;
       RECT 5.885 2.330 15.050 2.530 ;
-      RECT 5.930 1.450 6.130 2.330 ;
+      RECT 5.930 1.860 6.130 2.330 ;
       RECT 7.815 0.840 26.210 1.040 ;
       RECT 13.230 1.660 15.490 1.860 ;
       RECT 15.290 1.860 15.490 2.940 ;

@@ -14,7 +14,7 @@ MACRO cpl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.080 0.855 3.340 2.555 ;
+        RECT 3.085 0.890 3.345 2.630 ;
     END
   END A
   PIN A_N
@@ -22,9 +22,9 @@ MACRO cpl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.060 0.440 4.100 0.600 ;
-        RECT 2.060 0.600 2.320 1.090 ;
-        RECT 4.100 0.440 4.360 1.090 ;
+        RECT 2.065 0.440 4.105 0.600 ;
+        RECT 2.065 0.600 2.325 1.125 ;
+        RECT 4.105 0.440 4.365 1.125 ;
     END
   END A_N
   PIN B
@@ -32,7 +32,7 @@ MACRO cpl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.620 0.400 1.880 2.165 ;
+        RECT 1.625 0.400 1.885 2.240 ;
     END
   END B
   PIN B_N
@@ -40,7 +40,7 @@ MACRO cpl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.540 0.400 4.800 1.770 ;
+        RECT 4.545 0.400 4.805 1.845 ;
     END
   END B_N
   PIN X
@@ -48,7 +48,7 @@ MACRO cpl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.030 0.550 6.290 3.210 ;
+        RECT 6.040 0.660 6.300 3.215 ;
     END
   END X
   PIN X_N
@@ -56,7 +56,7 @@ MACRO cpl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.130 0.550 0.390 3.210 ;
+        RECT 0.130 0.660 0.390 3.215 ;
     END
   END X_N
   PIN VDD
@@ -66,8 +66,8 @@ MACRO cpl_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 6.720 4.000 ;
-        RECT 0.640 2.270 0.900 3.560 ;
-        RECT 5.520 2.270 5.780 3.560 ;
+        RECT 0.640 2.615 0.900 3.560 ;
+        RECT 5.530 2.615 5.790 3.560 ;
     END
   END VDD
   PIN VSS
@@ -77,25 +77,25 @@ MACRO cpl_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 6.720 0.220 ;
-        RECT 0.640 0.220 0.900 1.150 ;
-        RECT 5.520 0.220 5.780 1.150 ;
+        RECT 0.640 0.220 0.900 0.920 ;
+        RECT 5.530 0.220 5.790 0.920 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.640 1.505 0.900 1.715 ;
-      RECT 0.640 1.715 0.900 1.765 ;
-      RECT 0.900 1.555 1.440 1.715 ;
-      RECT 1.180 1.715 1.440 2.345 ;
-      RECT 1.180 2.345 2.570 2.505 ;
-      RECT 1.180 2.505 1.440 3.280 ;
-      RECT 2.570 0.855 2.830 2.555 ;
-      RECT 3.590 0.855 3.850 1.950 ;
-      RECT 3.590 1.950 4.980 2.110 ;
-      RECT 3.590 2.110 3.850 2.160 ;
-      RECT 4.980 1.555 5.520 1.715 ;
-      RECT 4.980 1.715 5.240 3.280 ;
-      RECT 5.520 1.505 5.780 1.765 ;
+      RECT 0.640 1.580 0.900 1.790 ;
+      RECT 0.640 1.790 0.900 1.840 ;
+      RECT 0.900 1.630 1.445 1.790 ;
+      RECT 1.185 1.790 1.445 2.420 ;
+      RECT 1.185 2.420 2.575 2.580 ;
+      RECT 1.185 2.580 1.445 3.195 ;
+      RECT 2.575 0.890 2.835 2.630 ;
+      RECT 3.595 0.890 3.855 2.025 ;
+      RECT 3.595 2.025 4.985 2.185 ;
+      RECT 3.595 2.185 3.855 2.235 ;
+      RECT 4.985 1.630 5.530 1.790 ;
+      RECT 4.985 1.790 5.245 3.195 ;
+      RECT 5.530 1.580 5.790 1.840 ;
   END
 END cpl_xor2_1
 

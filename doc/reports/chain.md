@@ -37,7 +37,26 @@ signoff supplies every cell the deck names as it extracts it, the kit's cells in
 (`signoff extract` served them: build/extracted/sg13g2_{xor2_1,and2_1,a21o_1,buf_1,inv_1}.spice).
 So the kit row is post-layout; no 'tool:' row is needed.
 
-## Figures
+## After the sizing loop
+
+cpl_fa_1 at the vector the loop chose (seed 1, budget 96; report "Bupal sizing loop: cpl_fa_1"),
+cpl_s2d_1 at its own chosen vector. Run: the whole `signoff run signoff/bupal.toml` at commit
+5bf157e (8 cores), the chain bench's figures; STA: `benches/sta_chain.tcl` on the Liberty of the
+same commit. The kit row is unchanged.
+
+| chain | corner | ngspice ps/bit | FO4/bit | STA ps/bit | STA / ngspice | fJ/bit/op |
+|---|---|---|---|---|---|---|
+| cpl_fa_1 | typ_1p20V_25C | 139.82 | 2.11 | 156.31 | 1.118 | 49.86 |
+| cpl_fa_1 | slow_1p08V_125C | 231.28 | 2.22 | 258.51 | 1.118 | 39.80 |
+| kit cells | typ_1p20V_25C | 111.88 | 1.69 | 124.16 | 1.110 | 18.30 |
+| kit cells | slow_1p08V_125C | 179.48 | 1.72 | 195.78 | 1.091 | 14.75 |
+
+cpl_fa_1 / kit: delay 1.25 typ, 1.29 slow (before the loop 1.34 and 1.38); energy 2.73 typ, 2.70
+slow (before 2.69 and 2.67). The loop took 6.4% (typ) and 6.9% (slow) off the carry delay a bit at
+1% more energy; cpl_fa_1 post-layout is still slower than the kit's cells and spends 2.7 times
+their energy.
+
+## Figures at the start vector
 
 Extracted netlists (signoff's extraction of the layout at commit 8aa37a8). FO4 = `fo4_ps` of the
 same run: 66.14 ps typ, 104.39 ps slow. OpenSTA on the project's Liberty (build/lib) for

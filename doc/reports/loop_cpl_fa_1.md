@@ -171,3 +171,26 @@ chosen: #88, least delay x energy among the Pareto points within 74 sites
 | energy_fj | 153.72 | 155.23 |
 | static_pa | 2891 | 2950 |
 | level_mv | 1080 | 1080 |
+
+## A second seed
+
+Run: `python -m bupal loop cpl_fa_1 --seed 2 --budget 96 --workers 4` at commit 6ed926f, after
+the seed 1 vector above was committed, so its candidate #0 (the start vector of that run) is seed
+1's chosen point; 15.0 min on 4 workers; 109 of the printed rows feasible or not as the tables in
+build/loop/cpl_fa_1/seed2/tables.txt give them (not committed: build output). Chosen: #81.
+
+| entry or figure | seed 1 chosen (#88) | seed 2 chosen (#81) | moved |
+|---|---|---|---|
+| prop_w | 0.635 | 0.685 | +0.050 um |
+| sum_w | 0.365 | 0.370 | +0.005 um |
+| carry_w | 0.465 | 0.525 | +0.060 um |
+| carry_nf | 2 | 2 | - |
+| buf_wn / buf_wp | 0.875 / 1.040 | 0.805 / 1.115 | -0.070 / +0.075 um |
+| carry_inv_wn / carry_inv_wp | 0.895 / 1.185 | 0.900 / 1.065 | +0.005 / -0.120 um |
+| prop, sum, carry rest_w | 0.525, 0.545, 0.650 | 0.480, 0.490, 0.600 | -0.045, -0.055, -0.050 um |
+| delay_ps (ripple path, worse corner) | 2172.5 | 2195.3 | +1.0% |
+| energy_fj | 155.23 | 152.34 | -1.9% |
+| delay x energy | 337237 | 334432 | -0.8% |
+
+Both seeds land within 0.12 um of each other in every entry and within 2% in every figure: the
+optimum is flat at this budget. The committed vector stays seed 1's.
