@@ -176,8 +176,8 @@ chosen: #88, least delay x energy among the Pareto points within 74 sites
 
 Run: `python -m bupal loop cpl_fa_1 --seed 2 --budget 96 --workers 4` at commit 6ed926f, after
 the seed 1 vector above was committed, so its candidate #0 (the start vector of that run) is seed
-1's chosen point; 15.0 min on 4 workers; 109 of the printed rows feasible or not as the tables in
-build/loop/cpl_fa_1/seed2/tables.txt give them (not committed: build output). Chosen: #81.
+1's chosen point; 15.0 min on 4 workers; of 96 candidates 70 feasible and 26 infeasible (its tables
+in build/loop/cpl_fa_1/seed2/tables.txt, build output, not committed). Chosen: #81.
 
 | entry or figure | seed 1 chosen (#88) | seed 2 chosen (#81) | moved |
 |---|---|---|---|
