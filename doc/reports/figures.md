@@ -54,3 +54,14 @@ is compared at one point with a second simulation, at typ_1p20V_25C, by the test
 Until commit cfd46ef, tests/test_char_second.py also compared one delay, one pin capacitance, one
 energy and one leakage with plain decks and closed-form estimates; signoff's arcs check does each
 of these, so the file went in the repair of the first landed steps.
+
+## cpl_s2d_1 skew after the sizing loop
+
+The loop (report "Bupal sizing loop: cpl_s2d_1") does not score skew. At its chosen vector the
+skew_s2d bench (5 fF on each output, A a 50 ps ideal ramp) reads 8.03 ps typ and 11.63 ps slow
+(whole `signoff run` at commit 5bf157e), against 1.78 ps and 2.90 ps at the start vector. In the
+loop's own context (A from sg13g2_inv_1, each output loading two sg13g2_inv_1 inputs) the same
+vectors give the opposite: the start vector 6.8 ps typ and 12.5 ps slow (A rising: Y rise against
+Y_N fall), the chosen one 0.2 ps and 2.1 ps (evaluate.txt of candidates #0 and #17 in the loop's
+run folders). Neither context is the block's, where cpl_s2d_1 drives cpl_fa_1's diffusion pairs;
+the skew's bound and its context stay open.
