@@ -334,9 +334,9 @@ def pass_section(b, s, strips, gates, x0=0):
         # cross-coupling in GatPoly: left restorer gate (x_n) along y1, right one (x) along y2
         rw = s["rest_w"]
         b.rect("GatPoly", gate_l[0], L.y1 - g2, gate_l[1], L.p_top - rw)
-        b.hpoly((gate_l[0] + gate_l[1]) // 2, xxn, L.y1)
+        b.hpoly((gate_l[0] + gate_l[1]) // 2 // r.grid * r.grid, xxn, L.y1)
         b.rect("GatPoly", gate_r[0], L.y2 - g2, gate_r[1], L.p_top - rw)
-        b.hpoly((gate_r[0] + gate_r[1]) // 2, xx, L.y2)
+        b.hpoly((gate_r[0] + gate_r[1]) // 2 // r.grid * r.grid, xx, L.y2)
     pin_lo = r.t("rail_width") // 2 + r.m1_space
     out["lo"] = [(xb, pin_lo, L.y2 - w2 - r.m1_space)]
     out["hi"] = [(xbn, pin_lo, L.y1 - w2 - r.m1_space)]

@@ -23,7 +23,7 @@ from .rules import DBU, ROOT, Rules, nm
 from .strips import STRIP_GAP
 
 OUT = ROOT / "build" / "loop"
-CELLS = ROOT / "cells"                # where --write puts the chosen vector
+CELLS = ROOT / "cells"                # start vectors and ranges; --write puts the chosen vector here
 REPORTS = ROOT / "doc" / "reports"    # and the report
 TOP = "LOOP"
 # resolution of each figure, in decimals of its unit; the same rounded values are ranked and printed
@@ -85,8 +85,8 @@ def load_space(cell, path=None, start=None):
     rules = Rules()
     recipe = load_recipe(cell)
     params = recipe.PARAMS
-    start = sizing.load(start or ROOT / "cells" / cell / "sizing.toml", cell, rules, params)
-    path = Path(path or ROOT / "cells" / cell / "loop.toml")
+    start = sizing.load(start or CELLS / cell / "sizing.toml", cell, rules, params)
+    path = Path(path or CELLS / cell / "loop.toml")
     if not path.is_file():
         raise BupalError(f"{path}: loop ranges missing")
     try:
@@ -532,7 +532,7 @@ LINE = re.compile(r"^(\s*)([A-Za-z_]\w*)(\s*=\s*)(.*?)(\s*)(#.*)?$")
 def write_sizing(space, vec, chosen_by, head, path=None):
     """The chosen vector into the cell's sizing.toml: values, chosen_by and the leading comment
     replaced, every entry's comment kept in its column."""
-    path = Path(path or ROOT / "cells" / space.cell / "sizing.toml")
+    path = Path(path or CELLS / space.cell / "sizing.toml")
     lines = path.read_text().splitlines()
     i = 0
     while i < len(lines) and lines[i].startswith("#"):

@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 def proj(tmp_path):
     for d in ("bupal", "cells", "tech"):
         shutil.copytree(ROOT / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
+    # a fixed vector to edit, whatever the loop has chosen
+    shutil.copy(ROOT / "tests" / "cases" / "cpl_xor2_1_start.toml", sizing(tmp_path))
     return tmp_path
 
 

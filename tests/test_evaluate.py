@@ -272,8 +272,9 @@ def test_extract_reads_the_candidates_views(tmp_path):
 
 
 def test_extract_lvs_mismatch_is_infeasible(tmp_path):
-    out = candidate(tmp_path, "cpl_xor2_1", cdl_edit=lambda t: t.replace("MN1 A_N B px VSS sg13_lv_nmos w=0.5u",
-                                                                          "MN1 A_N B px VSS sg13_lv_nmos w=0.6u"))
+    out = candidate(tmp_path, "cpl_xor2_1", sizing=ROOT / "tests" / "cases" / "cpl_xor2_1_start.toml",
+                    cdl_edit=lambda t: t.replace("MN1 A_N B px VSS sg13_lv_nmos w=0.5u",
+                                                 "MN1 A_N B px VSS sg13_lv_nmos w=0.6u"))
     got = ev.evaluate("cpl_xor2_1", out, tmp_path / "run")
     assert got["outcome"] == "infeasible"
     assert got["why"].startswith("LVS: cpl_xor2_1: the layout does not match the schematic: MN1")

@@ -1,4 +1,4 @@
-"""Every shape of every cell on the 5 nm drawing grid, also where a width is an odd multiple of it."""
+"""Every shape of every cell on the 5 nm drawing grid, also where a width or length is an odd multiple of it."""
 import subprocess
 import sys
 import tomllib
@@ -31,7 +31,7 @@ def test_widths_a_grid_step_off_the_start_draw_on_grid(tmp_path, cell):
     start = tomllib.loads((ROOT / "cells" / cell / "sizing.toml").read_text())
     kinds = load_recipe(cell).PARAMS
     for key, kind in kinds.items():
-        if kind != "width":
+        if kind not in ("width", "length"):
             continue
         vec = dict(start["vector"], **{key: round(start["vector"][key] + 0.005, 3)})
         path = tmp_path / f"{key}.toml"

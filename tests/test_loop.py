@@ -52,9 +52,20 @@ def clean_drc(gds, top, boxes, run_dir):
     return {k: [] for k in boxes}
 
 
+@pytest.fixture(autouse=True)
+def fixed_starts(tmp_path, monkeypatch):
+    """The cells' folders with fixed start vectors, whatever the loop has chosen since."""
+    cells = tmp_path / "cells_fixed"
+    shutil.copytree(ROOT / "cells", cells, ignore=shutil.ignore_patterns("__pycache__"))
+    for cell in ("cpl_d2s_1", "cpl_xor2_1"):
+        shutil.copy(ROOT / "tests" / "cases" / f"{cell}_start.toml", cells / cell / "sizing.toml")
+    monkeypatch.setattr(loop, "CELLS", cells)
+    return cells
+
+
 def start_file(tmp_path, **values):
     """The cell's start vector with some entries changed."""
-    text = (ROOT / "cells" / CELL / "sizing.toml").read_text()
+    text = (loop.CELLS / CELL / "sizing.toml").read_text()
     data = tomllib.loads(text)["vector"]
     data.update(values)
     path = tmp_path / "start.toml"
@@ -299,7 +310,8 @@ def test_no_feasible_point_exits_non_zero(monkeypatch, tmp_path, capsys):
 def test_cli_write(monkeypatch, tmp_path, capsys):
     (tmp_path / "cells" / CELL).mkdir(parents=True)
     (tmp_path / "reports").mkdir()
-    shutil.copy(ROOT / "cells" / CELL / "sizing.toml", tmp_path / "cells" / CELL / "sizing.toml")
+    shutil.copy(loop.CELLS / CELL / "sizing.toml", tmp_path / "cells" / CELL / "sizing.toml")
+    shutil.copy(loop.CELLS / CELL / "loop.toml", tmp_path / "cells" / CELL / "loop.toml")
     monkeypatch.setattr(loop, "CELLS", tmp_path / "cells")
     monkeypatch.setattr(loop, "REPORTS", tmp_path / "reports")
     monkeypatch.setattr(loop, "OUT", tmp_path / "out")
@@ -365,7 +377,7 @@ def test_cells_loop_files_read(cell):
 
 def test_write_sizing_keeps_comments(tmp_path):
     path = tmp_path / "sizing.toml"
-    shutil.copy(ROOT / "cells" / CELL / "sizing.toml", path)
+    shutil.copy(loop.CELLS / CELL / "sizing.toml", path)
     sp = loop.load_space(CELL)
     vec = dict(sp.start, pd_w=455, inv_wp=1240, inv_nf=2)
     loop.write_sizing(sp, vec, "loop seed 4 budget 40 commit abc1234", ["chosen by the loop"], path)
