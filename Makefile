@@ -13,22 +13,27 @@ VIEWS := $(CLI) bupal/blocks.py bupal/verilog.py bupal/libread.py bupal/spice.py
 views = build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef
 
 .DELETE_ON_ERROR:
-.PHONY: all cells extract lib verilog views test loop clean $(CELLS)
+.PHONY: all cells extract lib verilog views block test loop clean $(CELLS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=build/lib/bupal_%.lib)
 NETS := $(CELLS:%=build/extracted/%.spice)
+# kit cells the loop's benches drive and load with
+KIT_NETS := build/extracted/sg13g2_inv_1.spice
 
 all: cells extract lib verilog
 cells: $(foreach c,$(CELLS),$(call views,$(c)))
 ifeq ($(CELLS),)
 	@echo "make: no cell has a folder (cells/*/recipe.py)" >&2; exit 1
 endif
-extract: $(NETS)
+extract: $(NETS) $(KIT_NETS)
 lib: $(LIBS)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 verilog: $(VERILOG)
 
 # extracted netlists
+$(KIT_NETS):
+	signoff extract signoff/bupal.toml $(basename $(notdir $@))
+
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	rm -f $@
 	signoff extract signoff/bupal.toml $*
@@ -63,6 +68,30 @@ $(foreach c,$(CELLS),$(eval $(call cell_rule,$(c))))
 loop:
 	@test -n "$(CELL)" -a -n "$(SEED)" -a -n "$(BUDGET)" || { echo "make loop: needs CELL=, SEED= and BUDGET=" >&2; exit 2; }
 	$(PYTHON) -m bupal loop $(CELL) --seed $(SEED) --budget $(BUDGET) $(if $(WORKERS),--workers $(WORKERS)) $(if $(WRITE),--write)
+
+# the block: ORFS from scratch into build/block on the built library, zero route violations,
+# the kit's Activ and GatPoly fill on the final GDS ([routed] gds), OpenSTA at both corners
+BLOCK := build/block
+BLOCK_RUN := ihp-sg13g2/bupal_adder8/base
+BLOCK_ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+  DESIGN_CONFIG=$(abspath block/config.mk) WORK_HOME=$(abspath $(BLOCK))
+KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(1).lib
+BLOCK_RESULTS := $(BLOCK)/results/$(BLOCK_RUN)
+BLOCK_STA = STA_TOP=bupal_adder8 STA_NETLIST=$(BLOCK_RESULTS)/6_final.v STA_SDC=$(BLOCK_RESULTS)/6_final.sdc \
+  STA_SPEF=$(BLOCK_RESULTS)/6_final.spef \
+  STA_LIBERTY="$(call KIT_LIB,$(1)) build/lib/bupal_$(1).lib" \
+  sta -no_init -no_splash -exit block/sta.tcl > $(BLOCK)/sta_$(1).txt && cat $(BLOCK)/sta_$(1).txt
+# TMPDIR=/tmp: yosys-abc hangs where TMPDIR is long
+block:
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "make block: FLOW_HOME ($(FLOW_HOME)) has no ORFS Makefile" >&2; exit 1; }
+	@for f in $(LIBS) $(foreach c,$(CELLS),build/lef/$(c).lef build/gds/$(c).gds) $(foreach c,$(CORNERS),$(call KIT_LIB,$(c))); do \
+	  test -f $$f || { echo "make block: $$f missing" >&2; exit 1; }; done
+	rm -rf $(BLOCK)
+	TMPDIR=/tmp $(BLOCK_ORFS) finish
+	tclsh block/route_check.tcl $(BLOCK)/reports/$(BLOCK_RUN)/5_route_drc.rpt $(BLOCK)/logs/$(BLOCK_RUN)/5_2_route.log
+	$(PYTHON) block/fill.py $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/final_filled.gds
+	$(call BLOCK_STA,typ_1p20V_25C)
+	$(call BLOCK_STA,slow_1p08V_125C)
 
 # ci stages
 test:
