@@ -28,8 +28,8 @@ budget, measured figures in Bupal recorded figures.
      - the platform never reads ADDITIONAL_LIBS: synthesis stops at the first cpl_fa_1, OpenROAD has no arcs
      - high
      - ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS
-     - the block's synthesis and OpenROAD runs
-     - open: step 6
+     - block/config.mk; ``make block`` (the block stage of ``make test``): synthesis maps the instantiated cells and OpenSTA times them at both corners (build/block/sta_CORNER.txt)
+     - fixed (step 6)
    * - R3
      - one static deck for 12 cells: one ngspice error voids every static row
      - medium
@@ -40,8 +40,8 @@ budget, measured figures in Bupal recorded figures.
      - repair_timing swaps A and B of a true-rail function: pairs illegal, sum wrong, routed LVS passes
      - high
      - Liberty functions over both rails with pair terms (bupal/logic.py)
-     - tests/test_logic.py (any two input pins swapped change some output); block function test with swapping on
-     - no-swap test in place (step 3); block test open (step 6)
+     - tests/test_logic.py (any two input pins swapped change some output); tests/test_block_function.py: the routed netlist, made with repair_timing's pin swapping on, against an independent model
+     - fixed (steps 3 and 6); repair_timing found no violation to repair in the block, so it swapped nothing there
    * - R5
      - all side states of cpl_cla4_1 on a 7x7 grid: about 113,000 transients a corner, hours on 2 cores
      - high
@@ -118,8 +118,8 @@ budget, measured figures in Bupal recorded figures.
      - the block's function test compares with RTL of the same wiring: a crossed pair or a swapped G/P passes
      - high
      - compare with an independent behavioural model (``a + b``); fail on any x after reset
-     - block function test
-     - open: step 6; ``brief:review2:S4`` in signoff/pending
+     - tests/test_block_function.py: the routed netlist passes 2,030 vectors against ``{co, s} = a + b + ci`` and a Boolean overflow; CO and CO_N crossed between two stages, and one cpl_xor2_1 input pair crossed, each fail (patches under tests/faults/, on the RTL)
+     - fixed (step 6)
    * - N1
      - cpl_cla4_1: 1,088 sensitising states a corner, about 3.5 h on 2 cores against a 10 min share
      - high
@@ -130,8 +130,8 @@ budget, measured figures in Bupal recorded figures.
      - ORFS fill leaves Activ and GatPoly below density: routed DRC fails
      - high
      - the kit's KLayout filler script on the final GDS
-     - routed DRC of a whole ``signoff run``
-     - open: step 6
+     - block/fill.py (the kit's filler.py inside a temporary EdgeSeal frame, which it needs); signoff's routed DRC passes, but it does not judge density; the kit's ``run_drc.py --density_only`` on build/block/final_filled.gds: GatPoly 15.4% -> 25.3% (GFil.g passes), Activ 15.8% -> 32.2% (AFil.g, 35%, still fails), M1.j to M5.j fail
+     - open: Activ and metal density of the block; ``brief:block:density`` in signoff/pending
    * - N3
      - a worst-arc loop score follows B->CO and rejects the wide carry pass device
      - medium

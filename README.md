@@ -8,8 +8,9 @@ that abut sg13g2_stdcell, for a DSP datapath that needs faster adders than the k
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 
-Tools on PATH: KLayout, Magic, Netgen, ngspice, Icarus Verilog (`iverilog`, with `vvp`), and the
-sign-off command `signoff`; the IHP SG13G2 kit under `$PDK_ROOT`.
+Tools on PATH: KLayout, Magic, Netgen, ngspice, Icarus Verilog (`iverilog`, with `vvp`), OpenROAD
+(`openroad`, `sta`), Yosys, `tclsh`, and the sign-off command `signoff`; the IHP SG13G2 kit under
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 ## Cells
 
@@ -27,9 +28,14 @@ Dual-rail inputs must stay legal (A != A_N); the Verilog models give x otherwise
 
     make          # builds the library: build/gds, build/cdl, build/lef, the extracted netlists,
                   # build/lib (Liberty at typ_1p20V_25C and slow_1p08V_125C), build/verilog
-    make test     # build, characterise, views, variant, pytest, then `signoff run
+    make test     # build, characterise, views, block, variant, pytest, then `signoff run
                   # signoff/bupal.toml`, always whole
     make views    # copies the built LEF, Liberty and Verilog into views/, to be committed
+    make block    # the 8-bit ripple adder of block/rtl placed and routed by OpenROAD-flow-scripts
+                  # into build/block, filled, timed at both corners (after `make`)
+    make loop CELL=cpl_fa_1 SEED=1 BUDGET=96 [WORKERS=8] [WRITE=1]
+                  # the sizing loop; WRITE=1 puts the chosen vector in cells/CELL/sizing.toml
+                  # and its report in doc/reports/loop_CELL.md
 
 Committed views: views/lef, views/lib, views/verilog (generated: rebuild, do not edit).
 
