@@ -111,3 +111,12 @@ commit b62baa4, while other jobs ran on the other six cores; exit 0.
 | pytest | 6 | 102 |
 | signoff, whole, with two faults | 20 | 175 |
 | total, with installs | 60 | 1029 |
+
+## At the loop-chosen vectors
+
+Run I: `taskset -c 0,1 .venv/bin/python -m bupal char cpl_d2s_1 cpl_fa_1 cpl_s2d_1 cpl_xor2_1`,
+both corners, at commit fd0e011 on the netlists of the loop-chosen vectors, the machine otherwise
+idle: wall 545 s (user 1,042 s), 55 s inside the 600 s share. The same stage in a whole `.ci/run`
+on 2 cores while other jobs ran on the machine's other cores took 660 s (commit 6ed926f); a
+transient whose output had not settled by its second edge now runs again with a longer window
+(commit 5bf157e), which cpl_d2s_1's weak chosen pull-up needs at 300 fF.
