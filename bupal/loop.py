@@ -6,7 +6,6 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -87,14 +86,7 @@ def load_space(cell, path=None, start=None):
     params = recipe.PARAMS
     start = sizing.load(start or CELLS / cell / "sizing.toml", cell, rules, params)
     path = Path(path or CELLS / cell / "loop.toml")
-    if not path.is_file():
-        raise BupalError(f"{path}: loop ranges missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise BupalError(f"{path}: not TOML: {e}") from None
-    if data.get("cell") != cell:
-        raise BupalError(f"{path}: cell = {data.get('cell')!r}, expected {cell!r}")
+    data = sizing.read(path, cell, "loop ranges")
     whole = {}
     for key in ("batch", "lhs_batches", "area_cap"):
         v = data.get(key)

@@ -13,20 +13,27 @@ LEAST = {
 KINDS = set(LEAST) | {"count", "flag"}
 
 
-def load(path, cell, rules, params):
-    """The vector of `cell` from `path`, lengths in nm; BupalError if bad.
-
-    params: {key: kind} from the cell's recipe.
-    """
+def read(path, cell, what):
+    """A cell's TOML file as a table; BupalError if missing, garbled or another cell's."""
     path = Path(path)
     if not path.is_file():
-        raise BupalError(f"{path}: sizing vector missing")
+        raise BupalError(f"{path}: {what} missing")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as e:
         raise BupalError(f"{path}: not TOML: {e}") from None
     if data.get("cell") != cell:
         raise BupalError(f"{path}: cell = {data.get('cell')!r}, expected {cell!r}")
+    return data
+
+
+def load(path, cell, rules, params):
+    """The vector of `cell` from `path`, lengths in nm; BupalError if bad.
+
+    params: {key: kind} from the cell's recipe.
+    """
+    path = Path(path)
+    data = read(path, cell, "sizing vector")
     vec = data.get("vector")
     if not isinstance(vec, dict):
         raise BupalError(f"{path}: no [vector] table")
