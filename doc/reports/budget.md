@@ -117,6 +117,22 @@ commit b62baa4, while other jobs ran on the other six cores; exit 0.
 Run I: `taskset -c 0,1 .venv/bin/python -m bupal char cpl_d2s_1 cpl_fa_1 cpl_s2d_1 cpl_xor2_1`,
 both corners, at commit fd0e011 on the netlists of the loop-chosen vectors, the machine otherwise
 idle: wall 545 s (user 1,042 s), 55 s inside the 600 s share. The same stage in a whole `.ci/run`
-on 2 cores while other jobs ran on the machine's other cores took 660 s (commit 6ed926f); a
+on 2 cores while other jobs ran on the machine's other cores took 660 s (commit a7b4674); a
 transient whose output had not settled by its second edge now runs again with a longer window
 (commit 5bf157e), which cpl_d2s_1's weak chosen pull-up needs at 300 fF.
+
+## With the block
+
+Run J: `bash .ci/run` on a clean clone beside the sign-off folder, `taskset -c 0,1`, empty HOME,
+commit b10e5bf, the machine otherwise idle; exit 0.
+
+| stage | share (min) | 2 cores (s) |
+|---|---|---|
+| build (with the kit cells the loop's benches use) | 1 | 12 |
+| characterise (four central cells, loop-chosen vectors) | 10 | 575 |
+| views | 1 | 1 |
+| block (flow, route check, fill, OpenSTA at both corners) | 9 | 166 |
+| variant (15 sizing vectors, drc and lvs) | in slack | 305 |
+| pytest | 6 | 307 |
+| signoff, whole, with two faults | 20 | 223 |
+| total, with installs | 60 | 1625 |
