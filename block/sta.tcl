@@ -7,51 +7,12 @@ proc fail {msg} {
   puts stderr "sta.tcl: $msg"
   exit 1
 }
-foreach var {STA_TOP STA_NETLIST STA_SDC STA_LIBERTY} {
-  if {![info exists ::env($var)] || [string trim $::env($var)] eq ""} {
-    fail "$var is not set"
-  }
-}
+source [file join [file dirname [info script]] load.tcl]
+need_env {STA_TOP STA_NETLIST STA_SDC STA_LIBERTY}
 set spef [expr {[info exists ::env(STA_SPEF)] ? [string trim $::env(STA_SPEF)] : ""}]
-foreach f [concat $::env(STA_LIBERTY) [list $::env(STA_NETLIST) $::env(STA_SDC)] $spef] {
-  if {![file readable $f]} {
-    fail "$f missing"
-  }
-}
-
-foreach lib $::env(STA_LIBERTY) {
-  if {[catch {read_liberty $lib} err]} {
-    fail "$lib: $err"
-  }
-}
-if {[catch {read_verilog $::env(STA_NETLIST)} err] || [catch {link_design $::env(STA_TOP)} err]} {
-  fail "$::env(STA_NETLIST): $err"
-}
-# a cell missing from the Liberty links as a black box and drops its arcs
-set insts [get_cells -hierarchical *]
-if {[llength $insts] == 0} {
-  fail "$::env(STA_NETLIST): no instance in $::env(STA_TOP)"
-}
-foreach inst $insts {
-  set ref [get_property $inst ref_name]
-  if {[llength [get_lib_cells -quiet */$ref]] == 0} {
-    fail "[get_full_name $inst]: $ref is in none of $::env(STA_LIBERTY)"
-  }
-}
-if {[catch {read_sdc $::env(STA_SDC)} err]} {
-  fail "$::env(STA_SDC): $err"
-}
-if {[llength [all_clocks]] != 1} {
-  fail "$::env(STA_SDC): [llength [all_clocks]] clocks, one expected"
-}
+load_block $spef
 set clk [lindex [all_clocks] 0]
 set period [get_property $clk period]
-set_propagated_clock [all_clocks]
-if {$spef ne ""} {
-  if {[catch {read_spef $spef} err]} {
-    fail "$spef: $err"
-  }
-}
 
 if {[llength [all_registers]] == 0 || [catch {find_timing_paths -from [all_registers -clock_pins] \
   -to [all_registers -data_pins] -path_delay max -group_path_count 1 -endpoint_path_count 1} r2r]

@@ -4,7 +4,6 @@ and the netlists named, in its own run folder; prints the figures that signoff r
     python -m bupal.chain --corner typ_1p20V_25C --out build/chain NETLIST...
 """
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -17,15 +16,6 @@ BENCH = ROOT / "benches" / "chain.sp"
 MEAS = re.compile(r"^\.meas\s+tran\s+([a-z]\w*)\s", re.M)
 # the figures the locked rows and the report read; the deck prints more
 FIGURES = ("cpl_fa_1_ps_per_bit", "cpl_fa_1_fj_per_bit", "kit_fa_ps_per_bit", "kit_fa_fj_per_bit", "fo4_ps")
-
-
-def kit_spice():
-    """The kit's pre-layout netlists of sg13g2_stdcell."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise BupalError(f"{path}: kit netlists missing")
-    return path
 
 
 def deck(corner, netlists, bench=BENCH):

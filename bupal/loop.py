@@ -18,7 +18,7 @@ from . import drcjudge, pareto, sizing
 from .draw import LAYERS, Builder
 from .errors import BupalError
 from .recipes import load_recipe
-from .rules import DBU, ROOT, Rules, nm
+from .rules import DBU, ROOT, Rules
 from .strips import STRIP_GAP
 
 OUT = ROOT / "build" / "loop"
@@ -67,18 +67,6 @@ class Cand:
     dir: Path = None
 
 
-def length_nm(path, key, kind, v, rules):
-    if isinstance(v, bool) or not isinstance(v, (int, float)):
-        raise BupalError(f"{path}: vary.{key}: {v!r} is not a length in um")
-    if abs(v / DBU - round(v / DBU)) > 1e-6 or nm(v) % rules.grid:
-        raise BupalError(f"{path}: vary.{key}: {v} um is off the {rules.grid * DBU} um grid")
-    least = sum(getattr(rules, e) for e in sizing.LEAST[kind])
-    if nm(v) < least:
-        names = " + ".join(rules.kit(e) for e in sizing.LEAST[kind])
-        raise BupalError(f"{path}: vary.{key}: {v} um is below the limit {least * DBU} um ({names})")
-    return nm(v)
-
-
 def load_space(cell, path=None, start=None):
     """The cell's loop.toml against its recipe and start vector (default cells/CELL/sizing.toml); BupalError if bad."""
     rules = Rules()
@@ -112,7 +100,7 @@ def load_space(cell, path=None, start=None):
                 raise BupalError(f"{path}: vary.{key} = {rng!r}: counts are whole numbers >= 1")
             lo, hi = rng
         else:
-            lo, hi = (length_nm(path, key, kind, v, rules) for v in rng)
+            lo, hi = (sizing.length(v, kind, rules, f"{path}: vary.{key}:") for v in rng)
         if not lo <= start[key] <= hi:
             raise BupalError(f"{path}: vary.{key} = {rng!r} leaves out the start vector's {show(kind, start[key])}")
         entries.append(Entry(key, kind, lo, hi))

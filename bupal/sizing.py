@@ -13,6 +13,19 @@ LEAST = {
 KINDS = set(LEAST) | {"count", "flag"}
 
 
+def length(v, kind, rules, where):
+    """A length in um as nm; BupalError, led by `where`, if off the grid or under the kind's least."""
+    if not isinstance(v, (int, float)) or isinstance(v, bool):
+        raise BupalError(f"{where} {v!r} is not a length in um")
+    if abs(v / 0.001 - round(v / 0.001)) > 1e-6 or nm(v) % rules.grid:
+        raise BupalError(f"{where} {v} um is off the {rules.grid / 1000} um grid")
+    least = sum(getattr(rules, e) for e in LEAST[kind])
+    if nm(v) < least:
+        names = " + ".join(rules.kit(e) for e in LEAST[kind])
+        raise BupalError(f"{where} {v} um is below the limit {least / 1000} um ({names})")
+    return nm(v)
+
+
 def read(path, cell, what):
     """A cell's TOML file as a table; BupalError if missing, garbled or another cell's."""
     path = Path(path)
@@ -54,15 +67,7 @@ def load(path, cell, rules, params):
                 raise BupalError(f"{path}: entry {key} = {v!r} is not a whole number >= 1")
             out[key] = v
         else:
-            if not isinstance(v, (int, float)) or isinstance(v, bool):
-                raise BupalError(f"{path}: entry {key} = {v!r} is not a length in um")
-            if abs(v / 0.001 - round(v / 0.001)) > 1e-6 or nm(v) % rules.grid:
-                raise BupalError(f"{path}: entry {key} = {v} um is off the {rules.grid / 1000} um grid")
-            least = sum(getattr(rules, e) for e in LEAST[kind])
-            if nm(v) < least:
-                names = " + ".join(rules.kit(e) for e in LEAST[kind])
-                raise BupalError(f"{path}: entry {key} = {v} um is below the limit {least / 1000} um ({names})")
-            out[key] = nm(v)
+            out[key] = length(v, kind, rules, f"{path}: entry {key} =")
     extra = set(vec) - set(params)
     if extra:
         raise BupalError(f"{path}: unknown entries {sorted(extra)}")

@@ -27,6 +27,40 @@ def sta(netlist="long_first.v", sdc="hand.sdc", spef=None, liberty=None, top="ha
     return p.returncode, p.stdout, p.stderr
 
 
+# 1 kohm into 0.1 pF on net n1 (b1 to b2); written here, as *.spef is never committed
+N1_SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "hand"
+*DATE "hand"
+*VENDOR "hand"
+*PROGRAM "hand"
+*VERSION "1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*D_NET n1 0.1
+*CONN
+*I b1:X O
+*I b2:A I
+*CAP
+1 b2:A 0.1
+*RES
+1 b1:X b2:A 1.0
+*END
+"""
+
+
+def n1_spef(folder):
+    path = folder / "n1.spef"
+    path.write_text(N1_SPEF)
+    return path
+
+
 def figures(out):
     return {k: float(v) for k, v in re.findall(r"^(\w+_ns) = (-?[0-9.]+)$", out, re.M)}
 
@@ -53,9 +87,9 @@ def test_sta_worst_path_by_hand(netlist):
     assert rows[0][2:5] == ["CLK->Q", "^", "200.0"] and rows[1][4] == rows[2][4] == "100.0"
 
 
-def test_sta_spef_wire_is_elmore():
+def test_sta_spef_wire_is_elmore(tmp_path):
     # n1.spef: 1 kohm into 0.1 pF, plus hbuf's 0.001 pF pin: 101 ps between b1 and b2
-    rc, out, err = sta(spef=CASES / "n1.spef")
+    rc, out, err = sta(spef=n1_spef(tmp_path))
     assert rc == 0, err
     assert figures(out)["reg2reg_delay_ns"] == pytest.approx(0.501, abs=1e-4)
     assert "parasitics = n1.spef" in out
@@ -85,7 +119,7 @@ def test_sta_missing_file_fails(tmp_path):
 
 def test_sta_garbled_inputs_fail(tmp_path):
     bad = tmp_path / "bad.spef"
-    bad.write_text((CASES / "n1.spef").read_text().replace("*END", "*RES\n1 b1:X"))
+    bad.write_text(N1_SPEF.replace("*END", "*RES\n1 b1:X"))
     rc, out, err = sta(spef=bad)
     assert rc == 1 and "bad.spef" in out + err
     lib = tmp_path / "bad.lib"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bupal import chain, spice
+from bupal import chain, spice, template
 from bupal.errors import BupalError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,7 +145,7 @@ def test_hand_estimate_of_cpl_chain(tmp_path):
     ps, fj = hand_estimate(vec, d, wire, TYP["vdd"])
     print(f"hand estimate at typ: {ps:.1f} ps, {fj:.2f} fJ per bit; device figures {d}; wiring {wire}")
     # the kit cells from its pre-layout netlists: only the cpl figure is compared here
-    got = chain.run(TYP, nets + [chain.kit_spice()], tmp_path / "chain",
+    got = chain.run(TYP, nets + [template.kit_file("spice")], tmp_path / "chain",
                     names=["cpl_fa_1_ps_per_bit", "cpl_fa_1_fj_per_bit"])
     assert 0.67 <= got["cpl_fa_1_ps_per_bit"] / ps <= 1.5, (got, ps)
     print(f"chain at typ: {got}")

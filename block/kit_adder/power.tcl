@@ -7,11 +7,8 @@ proc fail {msg} {
   puts stderr "power.tcl: $msg"
   exit 1
 }
-foreach var {STA_TOP STA_NETLIST STA_SDC STA_SPEF STA_LIBERTY} {
-  if {![info exists ::env($var)] || [string trim $::env($var)] eq ""} {
-    fail "$var is not set"
-  }
-}
+source [file join [file dirname [file dirname [info script]]] load.tcl]
+need_env {STA_TOP STA_NETLIST STA_SDC STA_SPEF STA_LIBERTY}
 set vcd [expr {[info exists ::env(STA_VCD)] ? [string trim $::env(STA_VCD)] : ""}]
 set activity [expr {[info exists ::env(STA_ACTIVITY)] ? [string trim $::env(STA_ACTIVITY)] : ""}]
 if {($vcd eq "") == ($activity eq "")} {
@@ -20,36 +17,7 @@ if {($vcd eq "") == ($activity eq "")} {
 if {$activity ne "" && (![string is double -strict $activity] || $activity < 0 || $activity > 2)} {
   fail "STA_ACTIVITY $activity: transitions a period, 0 to 2"
 }
-foreach f [concat $::env(STA_LIBERTY) [list $::env(STA_NETLIST) $::env(STA_SDC) $::env(STA_SPEF)] $vcd] {
-  if {![file readable $f]} {
-    fail "$f missing"
-  }
-}
-foreach lib $::env(STA_LIBERTY) {
-  if {[catch {read_liberty $lib} err]} {
-    fail "$lib: $err"
-  }
-}
-if {[catch {read_verilog $::env(STA_NETLIST)} err] || [catch {link_design $::env(STA_TOP)} err]} {
-  fail "$::env(STA_NETLIST): $err"
-}
-# a cell missing from the Liberty would add no power
-foreach inst [get_cells -hierarchical *] {
-  set ref [get_property $inst ref_name]
-  if {[llength [get_lib_cells -quiet */$ref]] == 0} {
-    fail "[get_full_name $inst]: $ref is in none of $::env(STA_LIBERTY)"
-  }
-}
-if {[catch {read_sdc $::env(STA_SDC)} err]} {
-  fail "$::env(STA_SDC): $err"
-}
-if {[llength [all_clocks]] != 1} {
-  fail "$::env(STA_SDC): [llength [all_clocks]] clocks, one expected"
-}
-set_propagated_clock [all_clocks]
-if {[catch {read_spef $::env(STA_SPEF)} err]} {
-  fail "$::env(STA_SPEF): $err"
-}
+load_block [string trim $::env(STA_SPEF)] $vcd
 
 if {$vcd ne ""} {
   if {[catch {read_vcd -scope activity_tb/dut $vcd} err]} {
