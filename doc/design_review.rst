@@ -23,7 +23,7 @@ budget, measured figures in Bupal recorded figures.
      - high
      - goals name ``spec.ROW`` and ``CELL.area_um2``
      - goals check of a whole ``signoff run``
-     - open: the chain figures come in step 13
+     - partly fixed: xor2_area_vs_kit_xor2_1, chain_delay_vs_kit and chain_energy_vs_kit resolve in a whole run (step 4); chain_delay_ratio, chain_energy_ratio and fa_area_vs_cmos_fa read cmos_fa_1, not drawn yet: ``bupal:goals:*`` rows in signoff/pending (step 12)
    * - R2
      - the platform never reads ADDITIONAL_LIBS: synthesis stops at the first cpl_fa_1, OpenROAD has no arcs
      - high
@@ -53,7 +53,7 @@ budget, measured figures in Bupal recorded figures.
      - medium
      - stage shares; stage times in the CI log; one thread per ngspice; DRC ``--mp 1``
      - ``make test`` prints ``stage NAME: N s``; Bupal stage budget
-     - stage times printed (step 3); block stage not built; budget measured again at the end of issue 8
+     - fixed: stage times printed (step 3); every stage, the block included (step 6), inside its share on 2 cores (Bupal stage budget, runs J and K)
    * - R7
      - pin access as 168 OpenROAD runs: 8 to 11 min inside signoff
      - medium

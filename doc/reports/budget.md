@@ -136,3 +136,20 @@ commit b10e5bf, the machine otherwise idle; exit 0.
 | pytest | 6 | 307 |
 | signoff, whole, with two faults | 20 | 223 |
 | total, with installs | 60 | 1625 |
+
+Run K: as run J at commit c17cea9 (the block's STA scripts share block/load.tcl; no deck, grid or
+flow setting changed since b10e5bf), the machine otherwise idle; exit 0.
+
+| stage | share (min) | 2 cores (s) |
+|---|---|---|
+| build | 1 | 7 |
+| characterise | 10 | 295 |
+| views | 1 | 0 |
+| block | 9 | 88 |
+| variant | in slack | 184 |
+| pytest | 6 | 156 |
+| signoff, whole, with two faults | 20 | 120 |
+| total, with installs | 60 | 874 |
+
+Runs J and K differ by about 1.9x in characterise and block with the same decks and flow; the
+cause has not been measured.
