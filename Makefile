@@ -7,7 +7,7 @@ CELLS := $(patsubst cells/%/recipe.py,%,$(RECIPES))
 CLI := $(addprefix bupal/,__init__.py __main__.py cli.py generate.py cdl.py lef.py sizing.py template.py \
   draw.py errors.py recipes.py rules.py)
 # recipes import blocks
-GEN := $(CLI) bupal/blocks.py
+GEN := $(CLI) bupal/blocks.py bupal/compose.py
 CHAR := $(CLI) bupal/blocks.py bupal/char.py bupal/liberty.py bupal/spice.py bupal/logic.py
 VIEWS := $(CLI) bupal/blocks.py bupal/verilog.py bupal/libread.py bupal/spice.py bupal/logic.py
 views = build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef
