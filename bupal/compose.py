@@ -26,12 +26,9 @@ def plan(preferred):
 
 
 def terminals(t, nets):
-    """{cell net: [(x, y_lo, y_hi)]} of a section's Metal1 columns that a via may land on."""
-    out = {}
-    for key, net in nets.items():
-        cols = [t[key]] if key.startswith("out_") else t.get(key, [])
-        out.setdefault(net, []).extend((x, lo, hi) for x, lo, hi in cols)
-    return out
+    """[(cell net, [(x, y_lo, y_hi)])] of a section's Metal1 columns that a via may land on, one
+    group a local name: a net on a pad and on a strip column needs a via on each."""
+    return [(net, [t[key]] if key.startswith("out_") else list(t.get(key, []))) for key, net in nets.items()]
 
 
 def region(b, layer):
@@ -256,7 +253,7 @@ def compose(b, cell, sections, nets, channels, outputs, plans_of, pairs):
     m1 = region(b, "Metal1")
     terms, cols = {}, {}
     for key in order:
-        for net, group in terminals(ts[key], nets[key]).items():
+        for net, group in terminals(ts[key], nets[key]):
             if net in outputs:
                 continue
             sites = []

@@ -164,6 +164,12 @@ budget, measured figures in Bupal recorded figures.
      - first term max(A->CO, B->CO), A edges in the loop bench with (B, CI) = (1, 0) and (0, 1), under which the carry follows A
      - tests/test_evaluate.py: the score takes A where A->CO is the slower and B where B->CO is, both orders; a missing A or B arc fails; the real bench measures all eight A arcs. The cpl_fa_1 loop at 6f41ff4 (seed 1, budget 96, 6 workers) ran on it. In the three-stage loop bench B->CO stays the slower at the landed cell (352.9 against 344.6 ps typ, 577.1 against 565.2 ps slow; work tree at 2ab4670, 1 core), unlike the one-stage figures of the design review
      - fixed (step 7)
+   * - P3
+     - the block's CLA stage needs cpl_ha_1, planned five steps later
+     - medium
+     - cpl_ha_1 drawn in step 9, beside cpl_cla4_1: the XOR/XNOR and AND/NAND pass modules of the full adder's propagate and carry sections on the same input pairs, B on the gates of both
+     - whole ``signoff run`` after ``make all`` in the work tree at 4169645 with cpl_ha_1's files added (6 cores): drc, abutment, lvs, pex, lef, original, logic, liberty and arcs of cpl_ha_1 pass at both corners; static_cpl_ha_1 1.52 nA against 10; pin_access stays at 100.0 with its 8 pins. 38 sites, 68.9 um2, dual rail, against 23.6 um2 for sg13g2_xor2_1 and sg13g2_and2_1 single rail; sized at cpl_xor2_1's loop-chosen vector, not looped
+     - fixed for cpl_ha_1 (step 9); the block uses it from step 10 (``bupal:routed:uses/cpl_ha_1`` in signoff/pending); cpl_cla4_1 is not drawn yet
    * - P4
      - the circuit change breaks the fa_swapped_pair patch, so the faults check fails on every run
      - medium

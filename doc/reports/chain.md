@@ -226,16 +226,25 @@ past its window fails the run.
 | source | devices | nMOS | pMOS | note |
 |---|---|---|---|---|
 | schematic, cells/cpl_fa_1/cpl_fa_1.cdl, device lines | 30 | 18 | 12 | restorers on |
-| schematic, m counted (carry pass m = carry_nf = 2) | 34 | 22 | 12 | as the vector sets it |
-| extracted, signoff's netlist | 34 | 22 | 12 | each carry pass finger a device |
+| schematic, m counted (carry_nf = 1, every inverter one finger) | 30 | 18 | 12 | the committed vector |
+| extracted, signoff's netlist of the committed vector | 30 | 18 | 12 | counted in the characteriser's netlists of the work tree at 4169645 |
 | paper, CPL full adder | 28 | | | "A 3.8ns CMOS 16x16 Multiplier Using Complementary Pass Transistor Logic", section 2 |
 | paper, CMOS full adder | 40 | | | the same, section 2; cmos_fa_1 not drawn yet |
+| schematic and extracted, cpl_ha_1 | 20 | 12 | 8 | the same count in both |
+| schematic, cpl_cla4_1 | 140 | 84 | 56 | 14 modules of 10; not drawn yet |
+| paper, 4-bit carry look-ahead unit | | | | its section 2 gives no count for the unit of its figure 5 |
 
-By group (schematic, m counted): propagate pass 4 n and restorer 2 p; P/P_N buffers 4; sum pass 4 n
-and restorer 2 p; sum inverters 4; carry pass 8 n (4 devices of 2 fingers) and restorer 2 p; carry
-inverters 4. The paper's text gives only the totals; the Bupal architecture (section 1, cpl_fa_1
-circuit) puts the difference of the 30 device lines to 28 on the propagate restorer. The paper's
-pass devices have a 0 V threshold (its section 4), which this kit lacks; hence the restorers.
+By group (cpl_fa_1, schematic): propagate pass 4 n and restorer 2 p; P/P_N buffers 4; sum pass 4 n
+and restorer 2 p; sum inverters 4; carry pass 4 n and restorer 2 p; carry inverters 4. The paper's
+text gives only the totals; the Bupal architecture (section 1, cpl_fa_1 circuit) puts the difference
+of the 30 device lines to 28 on the propagate restorer. The paper's pass devices have a 0 V
+threshold (its section 4), which this kit lacks; hence the restorers.
+
+cpl_cla4_1's schematic: four t modules (t = P & !G, so that a bit with G and P both high still
+generates), three generate and three transfer modules (groups of bits 0 to j), four carry modules
+(Cj = transfer ? CI : generate), each a dual-rail pass multiplexer with its restorer and two output
+inverters. From CI to each carry: one pass device a rail, a restored node and one inverter, as the
+paper's unit passes C0 to C4; the paper's group logic is CMOS, here it is CPL.
 
 ## Runs
 
