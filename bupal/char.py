@@ -30,6 +30,7 @@ SETTLE_NS_PER_PF = 25.0                       # settle time per pF of load (8 x 
 SETTLE_NS = 2.0                               # settle time with no load
 STEADY = 0.01                                 # an output within 1% of its rail before the second edge
 STRETCHES = 3                                 # a transient's window doubled at most this often
+LEAK_COPIES = 16                              # legal states an .op: cpl_cla4_1's schematic took 0.56 s a copy at 16, 0.84 s at 32
 T1_NS = 0.2                                   # first input edge
 
 
@@ -327,6 +328,16 @@ class Cell:
             self._devices = devices(self.text, self.name, self.netlist)
         return self._devices
 
+    def state_class(self, inp, side):
+        """Key of a full side state (every other input) for inp's edges: the levels, with inp at 0
+        and at 1, at every device with a terminal on a net that the edge moves. States of one key
+        switch the same devices between the same levels; one copy measures them all."""
+        both = [switch_levels(self.devices(), self.side_pins(dict(side, **{inp: v}))) for v in (0, 1)]
+        moving = {n for n in set(both[0]) | set(both[1]) if both[0].get(n) != both[1].get(n)}
+        moving |= {p.lower() for p in self.rails(inp)}
+        return tuple((d.name,) + tuple(lv.get(n) for lv in both for n in (d.d, d.g, d.s))
+                     for d in self.devices() if {d.d, d.g, d.s} & moving)
+
     def cap_states(self, inp):
         """{pin: [side states]} for each rail of inp: the legal states of the other inputs whose
         conducting devices join the most moving pass diffusion to the pin, one of each signature."""
@@ -401,13 +412,18 @@ class Cell:
                                                copies, analysis, vecs),
                 "folder": str(self.folder / f"cap_{inp}{'_every' if every else ''}")}
 
-    def leak_run(self):
-        states = self.logic.states()
-        copies = [Copy(f"s{k}", {p: ("dc", v) for p, v in st.items()}) for k, st in enumerate(states)]
-        vecs = [f"i(v{c.name}_{p})".lower() for c in copies for p in list(c.pins) + ["vdd"]]
-        return {"kind": "leak", "cell": self.name, "states": states,
-                "deck": deck(self.ports, self.name, self.netlist, self.corner, copies, "op", vecs),
-                "folder": str(self.folder / "leak")}
+    def leak_runs(self):
+        """One .op a LEAK_COPIES legal states, a copy each."""
+        every = self.logic.states()
+        out = []
+        for n, k0 in enumerate(range(0, len(every), LEAK_COPIES)):
+            states = every[k0:k0 + LEAK_COPIES]
+            copies = [Copy(f"s{k}", {p: ("dc", v) for p, v in st.items()}) for k, st in enumerate(states)]
+            vecs = [f"i(v{c.name}_{p})".lower() for c in copies for p in list(c.pins) + ["vdd"]]
+            out.append({"kind": "leak", "cell": self.name, "states": states,
+                        "deck": deck(self.ports, self.name, self.netlist, self.corner, copies, "op", vecs),
+                        "folder": str(self.folder / ("leak" if n == 0 else f"leak_{n}"))})
+        return out
 
 
 def delivered(cols, name):
@@ -569,26 +585,35 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
         shutil.rmtree(folder)  # no run folder of an earlier run stays beside these
     cells = {n: Cell(n, Path(build) / "extracted" / f"{n}.spice", corner, folder / n) for n in names}
     plan = {n: plan_arcs(c.logic) for n, c in cells.items()}
-    # screening: groups (input, output, sense) with several side states, one copy per state of
-    # every other input at two grid points
+    # one copy measures every full side state of its class: rep[cell, input][state] -> its class's first
+    rep = {}
+    for c in cells.values():
+        for inp in c.logic.inputs:
+            first, rep[c.name, inp] = {}, {}
+            for (i, o, sense), (ss, held) in plan[c.name].items():
+                for s in ss if i == inp else ():
+                    full = s | held
+                    rep[c.name, inp][side_key(full)] = first.setdefault(c.state_class(inp, full), full)
+    # screening: groups (input, output, sense) with several side states, one copy per class of
+    # full side states at two grid points
     screen = []
     for c in cells.values():
         for inp in c.logic.inputs:
-            sides = {side_key(s | held): s | held for (i, o, sense), (ss, held) in plan[c.name].items()
-                     if i == inp and len(ss) > 1 for s in ss}
+            sides = {side_key(r): r for (i, o, sense), (ss, held) in plan[c.name].items()
+                     if i == inp and len(ss) > 1 for s in ss for r in [rep[c.name, inp][side_key(s | held)]]}
             if sides:
                 first, last = (0, 0), (len(c.slews) - 1, len(c.loads) - 1)
                 points = [(s, si, li) for s in sides.values() for si, li in dict.fromkeys((first, last))]
                 screen.append(c.edge_run(inp, points, f"screen_{inp}"))
     # leakage and pin capacitance first: energies subtract leakage
-    jobs = [c.leak_run() for c in cells.values()]
+    jobs = [j for c in cells.values() for j in c.leak_runs()]
     jobs += [c.cap_run(i) for c in cells.values() for i in c.logic.inputs]
     data = {n: {"leakage": None, "caps": {}, "arcs": {}} for n in names}
     done = list(zip(jobs, run_all(jobs, workers)))
     for job, cols in done:
         if job["kind"] == "leak":
             c = cells[job["cell"]]
-            c.leak = measure_leak(job, cols, c)
+            c.leak = (c.leak or []) + measure_leak(job, cols, c)
             data[c.name]["leakage"] = c.leak
     for job, cols in done:
         if job["kind"] == "cap":
@@ -605,22 +630,25 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
             if len(sides) == 1:
                 kept = {e: keys for e in EDGES}
             else:
-                screened = {side_key(s): screened_delays(scr.get((c.name, inp, o), {}).get(side_key(s | held), {}),
+                got = scr.get((c.name, inp, o), {})
+                screened = {side_key(s): screened_delays(got.get(side_key(rep[c.name, inp][side_key(s | held)]), {}),
                                                          c, f"{c.name} {inp} -> {o}, side state {side_key(s)}")
                             for s in sides}
                 kept = choose_per_edge(screened)
             chosen[c.name][(inp, o, sense)] = (sides, held, kept, screened)
-    # tables: one transient per (input, kept state of every other input, slew row), loads as copies
+    # tables: one transient per (input, class of a kept state, slew row), loads as copies; one
+    # transient a slew row holding every class ran the library 10% slower (13.2 against 12.0 min, 2 cores)
     runs = {}
     for c in cells.values():
         for (inp, o, sense), (sides, held, kept, _) in chosen[c.name].items():
             for side in sides:
                 if not any(side_key(side) in kept[e] for e in EDGES):
                     continue
+                r = rep[c.name, inp][side_key(side | held)]
                 for si in range(len(c.slews)):
-                    key = (c.name, inp, side_key(side | held), si)
+                    key = (c.name, inp, side_key(r), si)
                     if key not in runs:
-                        points = [(side | held, si, li) for li in range(len(c.loads))]
+                        points = [(r, si, li) for li in range(len(c.loads))]
                         runs[key] = c.edge_run(inp, points, f"row_{inp}_{sum(k[0] == c.name for k in runs)}")
     jobs = list(runs.values())
     meas = {}
@@ -632,7 +660,7 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
             used = [s for s in sides if any(side_key(s) in kept[e] for e in EDGES)]
             per_state = {}
             for s in used:
-                sk, fk = side_key(s), side_key(s | held)
+                sk, fk = side_key(s), side_key(rep[c.name, inp][side_key(s | held)])
                 per_state[sk] = {
                     f"{what}_{e}": [[meas[(c.name, inp, fk, si, li, o, e)][k] for li in range(len(c.loads))]
                                     for si in range(len(c.slews))]

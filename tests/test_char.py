@@ -378,7 +378,13 @@ def test_characterise_screens_per_output_edge(tmp_path, monkeypatch, c0, c1):
         assert {char.side_key(st) for st in arc["kept"][e]} == {k for k, f in figure.items() if f[e] == want[e]}
     screen = [j for j in ran if "screen_A" in j["folder"]]
     assert len(screen) == 1 and len(screen[0]["copies"]) == 4   # two states at two grid points
-
+    # tables: one transient for each kept state and slew row, a copy a load
+    rows = [j for j in ran if "row_A_" in j["folder"]]
+    kept = {char.side_key(st) for e in char.EDGES for st in arc["kept"][e]}
+    got = [(char.side_key({k: v for k, v in m["side"].items() if k in "BC"}), m["si"], m["li"])
+           for j in rows for m in j["copies"]]
+    assert sorted(got) == sorted((k, si, li) for k in kept for si in (0, 1) for li in (0, 1))
+    assert all(len({(m["si"], char.side_key(m["side"])) for m in j["copies"]}) == 1 for j in rows)
 
 def stand_in_characterise(tmp_path, monkeypatch, figure, slews, loads, skip=None):
     """characterise over PER_EDGE with stand-in runs: A's delays from figure {side key: {edge: ns}}
@@ -393,6 +399,8 @@ def stand_in_characterise(tmp_path, monkeypatch, figure, slews, loads, skip=None
     monkeypatch.setattr(char, "run_all", lambda jobs, workers: ran.extend(jobs) or [None] * len(jobs))
     monkeypatch.setattr(char, "measure_leak", lambda job, cols, cell: [(st, 1.0) for st in job["states"]])
     monkeypatch.setattr(char, "measure_cap", lambda job, cols, cell: {p: (1e-3, 1e-3) for p in cell.rails(job["inp"])})
+    # the stand-in figures part states that PER_EDGE_NET switches alike: each state its own class
+    monkeypatch.setattr(char.Cell, "state_class", lambda self, inp, side: char.side_key(side))
 
     def edges(job, cols, cell):
         out = {}
@@ -640,7 +648,7 @@ def test_fa_carry_states_alike(tmp_path):
     assert states == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
     si, li = 1, 1
     row = cell.edge_run("CI", [(s, si, li) for s in states], "row")
-    leak = cell.leak_run()
+    leak, = cell.leak_runs()
     ran = char.run_all([leak, row], 2)
     cell.leak = char.measure_leak(leak, ran[0], cell)
     got = char.measure_edges(row, ran[1], cell)
@@ -701,3 +709,48 @@ def test_run_that_never_settles_fails(monkeypatch):
     monkeypatch.setattr(char, "measure_edges", lambda job, cols, c: (_ for _ in ()).throw(char.Unsettled("stuck")))
     with pytest.raises(CharError, match="stretched 8x"):
         char.measured([cell.edge_run("A", [0], "r", 1)], {"c": cell}, 1)
+
+
+# n = B ? C_N : C, Y = A ? n : A: with B ^ C = 1, n is high either way and A's edge moves Y alike
+ALIKE = {"inputs": {"A": "A_N", "B": "B_N", "C": "C_N"}, "outputs": {"Y": "A & (B ^ C)"}}
+ALIKE_NET = """.subckt tst A A_N B B_N C C_N Y VDD VSS
+XN1 n B C_N VSS sg13_lv_nmos w=0.5u l=0.13u
+XN2 n B_N C VSS sg13_lv_nmos w=0.5u l=0.13u
+XN3 Y A n VSS sg13_lv_nmos w=0.5u l=0.13u
+XN4 Y A_N A VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends tst
+"""
+# the same with a device on Y whose gate is C: the two states then load Y differently
+APART_NET = ALIKE_NET.replace(".ends tst", "XN5 m C Y VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends tst")
+
+
+def stand_in_cell(tmp_path, monkeypatch, net):
+    monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace())
+    monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: CellLogic.from_dict(ALIKE)))
+    (tmp_path / "tst.spice").write_text(net)
+    return char.Cell("tst", tmp_path / "tst.spice", TYP, tmp_path / "run")
+
+
+@pytest.mark.parametrize("net, classes", [(ALIKE_NET, 1), (APART_NET, 2)], ids=["alike", "apart"])
+def test_state_class_joins_states_that_switch_alike(tmp_path, monkeypatch, net, classes):
+    cell = stand_in_cell(tmp_path, monkeypatch, net)
+    keys = [cell.state_class("A", {"B": 1, "C": 0}), cell.state_class("A", {"B": 0, "C": 1})]
+    assert len(set(keys)) == classes
+    # the devices on n's side only (XN1, XN2) touch no moving net and stay out of the key
+    assert {d[0].upper() for d in keys[0]} == {"XN3", "XN4"} | ({"XN5"} if classes == 2 else set())
+
+
+def test_state_class_parts_a_state_that_does_not_switch(tmp_path, monkeypatch):
+    cell = stand_in_cell(tmp_path, monkeypatch, ALIKE_NET)
+    assert cell.state_class("A", {"B": 1, "C": 0}) != cell.state_class("A", {"B": 1, "C": 1})
+
+
+def test_leakage_in_decks_of_leak_copies(tmp_path, monkeypatch):
+    """8 legal states at 3 copies a deck: three .op decks, 3, 3 and 2 states, each state once in order."""
+    cell = stand_in_cell(tmp_path, monkeypatch, ALIKE_NET)
+    monkeypatch.setattr(char, "LEAK_COPIES", 3)
+    runs = cell.leak_runs()
+    assert [len(j["states"]) for j in runs] == [3, 3, 2]
+    assert [st for j in runs for st in j["states"]] == cell.logic.states()
+    assert len({j["folder"] for j in runs}) == 3
+    assert all(j["deck"].count(" tst\n") == len(j["states"]) for j in runs)

@@ -1,7 +1,9 @@
 """cpl_cla4_1's schematic, not drawn yet: its switch-level outputs over every legal state equal the
-look-ahead logic of tests/cases/cla4_logic.toml; G and P swapped on one bit must break that."""
+look-ahead logic of tests/cases/cla4_logic.toml, G and P swapped on one bit break that, and its side
+states fall into the classes that project its characterisation."""
 import re
 import tomllib
+from types import SimpleNamespace
 
 import pytest
 
@@ -52,3 +54,22 @@ def test_restorer_off_keeps_the_logic():
     text = cdl.fill(CDL, {**SIZES, "restorer": False})
     assert re.search(r"^\* restorer off: MP", text, re.M)
     assert mismatches(text) == []
+
+
+def test_side_states_fall_into_few_classes(filled, tmp_path, monkeypatch):
+    """Each input's full side states over the outputs' supports, by the characteriser's plan, and
+    the classes that one copy each measures: the count that projects cpl_cla4_1's characterisation."""
+    cl = logic.CellLogic(LOGIC["inputs"], LOGIC["outputs"])
+    monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace())
+    monkeypatch.setattr(logic.CellLogic, "from_recipe", classmethod(lambda cls, name: cl))
+    (tmp_path / "cla4.spice").write_text(filled)
+    cell = char.Cell("cpl_cla4_1", tmp_path / "cla4.spice", {"name": "typ_1p20V_25C", "vdd": 1.2}, tmp_path)
+    states, classes = {}, {}
+    for (inp, o, sense), (sides, held) in char.plan_arcs(cl).items():
+        for s in sides:
+            states.setdefault(inp, set()).add(char.side_key(s | held))
+            classes.setdefault(inp, set()).add(cell.state_class(inp, s | held))
+    assert {x: len(v) for x, v in states.items()} == {
+        "G0": 3, "P0": 1, "G1": 11, "P1": 5, "G2": 43, "P2": 21, "G3": 171, "P3": 85, "CI": 1}
+    assert {x: len(v) for x, v in classes.items()} == {
+        "G0": 3, "P0": 1, "G1": 7, "P1": 3, "G2": 7, "P2": 3, "G3": 7, "P3": 3, "CI": 1}
