@@ -30,6 +30,9 @@ cpl_s2d_1 and cpl_d2s_1, each loop run again on them), 8 threads, 22.3 s.
 | cpl_xor2_1, cpl_fa_1, cpl_s2d_1, cpl_d2s_1 | 22 of 22 | 616 of 616 | 100.0 |
 | kit cells (reference) | 7 of 18 | | 38.9 |
 
+With cpl_ha_1 (the same bench on `make all` of commit cb6ab5b, 2 cores, 96 s): 30 of 30 pins,
+840 of 840 pin placements, share_pct 100.0; the kit cells as above.
+
 No pin of the library is below 2. Kit pins below 2 at some placement: sg13g2_a21o_1 A1, A2, B1;
 sg13g2_and2_1 B; sg13g2_buf_1 A, X; sg13g2_dfrbpq_1 CLK, D, Q; sg13g2_inv_1 A, Y.
 
