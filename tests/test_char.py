@@ -711,8 +711,8 @@ def test_run_that_never_settles_fails(monkeypatch):
         char.measured([cell.edge_run("A", [0], "r", 1)], {"c": cell}, 1)
 
 
-# n = B ? C_N : C, Y = A ? n : A: with B ^ C = 1, n is high either way and A's edge moves Y alike
-ALIKE = {"inputs": {"A": "A_N", "B": "B_N", "C": "C_N"}, "outputs": {"Y": "A & (B ^ C)"}}
+# PER_EDGE's logic as n = B ? C_N : C, Y = A ? n : A: with B ^ C = 1, n is high either way and A's
+# edge moves Y alike
 ALIKE_NET = """.subckt tst A A_N B B_N C C_N Y VDD VSS
 XN1 n B C_N VSS sg13_lv_nmos w=0.5u l=0.13u
 XN2 n B_N C VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -726,7 +726,7 @@ APART_NET = ALIKE_NET.replace(".ends tst", "XN5 m C Y VSS sg13_lv_nmos w=0.5u l=
 
 def stand_in_cell(tmp_path, monkeypatch, net):
     monkeypatch.setattr(char, "load_recipe", lambda name: SimpleNamespace())
-    monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: CellLogic.from_dict(ALIKE)))
+    monkeypatch.setattr(CellLogic, "from_recipe", classmethod(lambda cls, name: CellLogic.from_dict(PER_EDGE)))
     (tmp_path / "tst.spice").write_text(net)
     return char.Cell("tst", tmp_path / "tst.spice", TYP, tmp_path / "run")
 
