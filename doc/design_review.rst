@@ -127,8 +127,8 @@ budget, measured figures in Bupal recorded figures.
      - cpl_cla4_1: 1,088 sensitising states a corner, about 3.5 h on 2 cores against a 10 min share
      - high
      - side states over each output's support only, other inputs held to propagate; 5% rule among support states; pin capacitance from the state that loads the pin most
-     - tests/test_logic.py (support, states and held levels against brute force on the 2- and 4-bit look-ahead); tests/test_char.py: cpl_fa_1 CI -> CO and CI -> CO_N under {A=0, B=1} and {A=1, B=0}, the pair that only decides which of A, B is high, within 2 ps or 1% (equal to 0.01 ps at typ); the chosen-state pin capacitance within 5% of all states on cpl_fa_1; 4 central cells 509 s on 2 cores (Bupal stage budget)
-     - fixed in the characteriser; cpl_cla4_1 still projects 4.3x to 42x over its share: next cuts in Bupal stage budget
+     - tests/test_logic.py (support, states and held levels against brute force on the 2- and 4-bit look-ahead); tests/test_char.py: cpl_fa_1 CI -> CO and CI -> CO_N under {A=0, B=1} and {A=1, B=0}, the pair that only decides which of A, B is high, within 2 ps or 1% (equal to 0.01 ps at typ); the chosen-state pin capacitance within 5% of all states on cpl_fa_1; 4 central cells 509 s on 2 cores (Bupal stage budget). Step 9, on cpl_cla4_1's schematic: one copy a class of side states that switch alike (tests/test_char.py, tests/test_cla4_circuit.py: 341 states in 35 classes), leakage in .op decks of 16 states; measured at typ on 2 cores, 175 table transients of 45 s, about 2.6 h for both corners (report "cpl_cla4_1 before drawing")
+     - fixed in the characteriser for the drawn cells; cpl_cla4_1, the cell that needs it, is not drawn (its row does not hold its Metal2) and measures some 15 times over the share: ``brief:budget:cla4_char`` in signoff/pending
    * - N2
      - ORFS fill leaves Activ and GatPoly below density: routed DRC fails
      - high

@@ -195,3 +195,28 @@ loop ran; exit 0, SIGNOFF OPEN, both faults caught.
 pytest ran past its 6-minute share on 8 cores (377 s; 351 s in run L, 417 s in the run of bbf24b7
 while loops ran beside it); no 2-core run was made at these commits. The pending row
 brief:budget:pytest holds it.
+
+## With cpl_ha_1, and cpl_cla4_1 projected
+
+Runs N, O and P: `python -m bupal char` (every cell, both corners), each on 2 cores of its own
+(`taskset`), on the netlists of `make all` in the work tree at 4169645 with cpl_ha_1 added (five
+cells), while other runs shared the machine. The characteriser of that commit gives the same decks for these five
+cells as that of 072233a (their side states are one class each).
+
+| run | characteriser | wall (s) | CPU (s) |
+|---|---|---|---|
+| N | one transient a (input, side state, slew row), as committed | 684 | 1,300 |
+| O | the same, beside P | 717 | 1,352 |
+| P | one transient a (input, slew row) holding every kept state: not kept | 791 | 1,503 |
+
+With cpl_ha_1 the characterise stage is past its 600 s share on 2 cores: 84 to 117 s over in these
+loaded runs; the four cells alone took 545 s on an idle machine (run I). Deck time of O summed over
+both corners, 1,359 s: cpl_fa_1's table transients 913 s, cpl_ha_1's 169 s, cpl_fa_1's screening
+122 s, cpl_xor2_1's tables 96 s, every other kind under 20 s. The pending row
+`brief:budget:characterise` holds it.
+
+cpl_cla4_1, counted and measured before drawing (report "cpl_cla4_1 before drawing: circuit, row
+routing, characterisation"): 341 side states in 35 classes, every class kept by the 5% rule, 175
+table transients a corner at 45 s each on its schematic: about 77 min a corner on 2 cores, about
+2.6 h for both, some 15 times the whole library's share. The pending row
+`brief:budget:cla4_char` holds it.
