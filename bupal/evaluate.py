@@ -38,6 +38,7 @@ KIT_LOGIC = {"sg13g2_inv_1": {"inputs": {"A": None}, "outputs": {"Y": "!A"}}}
 # .subckt port orders the decks are written for: the CDLs' (signoff judges each layout's against them)
 PORTS = {"cpl_fa_1": "A A_N B B_N CI CI_N S S_N CO CO_N VDD VSS",
          "cpl_xor2_1": "A A_N B B_N X X_N VDD VSS",
+         "cpl_ha_1": "A A_N B B_N S S_N CO CO_N VDD VSS",
          "cpl_s2d_1": "A Y Y_N VDD VSS",
          "cpl_d2s_1": "A A_N Y VDD VSS",
          "sg13g2_inv_1": "Y A VDD VSS"}
@@ -53,6 +54,9 @@ class Bench(NamedTuple):
     score: str   # "ripple": max(A->CO, B->CO) + 6 x CI->CO + CI->S; "worst": the slowest arc
 
 
+# two input pairs: every edge of A under B = 0 and 1, and of B under A = 0 and 1
+TWO_PAIRS = [({"in_a": 1}, True), ({"in_b": 1}, True), ({"in_a": 0}, True), ({"in_b": 0}, True),
+             ({"in_b": 1}, True), ({"in_a": 1}, True), ({"in_b": 0}, True), ({"in_a": 0}, True)]
 # cpl_fa_1: CI edges with (A, B) = (1, 0) ((0, 1) moved CI->CO by up to 0.022 ps and CI->S by 0.039 ps,
 # same run as the step above), then B edges
 # with (A, CI) = (0, 1) and (1, 0), under which stage 2's carry follows B, then A edges with
@@ -67,10 +71,8 @@ BENCHES = {
         ({"in_a2": 0}, True), ({"in_a2": 1}, True),
         ({"in_b2": 0, "in_ci": 1}, False),
         ({"in_a2": 0}, True), ({"in_a2": 1}, True)], "ripple"),
-    # every edge of A under B = 0 and 1, and of B under A = 0 and 1
-    "cpl_xor2_1": Bench("loop_xor2.sp", "xdut", {"in_a": 0, "in_b": 0}, [
-        ({"in_a": 1}, True), ({"in_b": 1}, True), ({"in_a": 0}, True), ({"in_b": 0}, True),
-        ({"in_b": 1}, True), ({"in_a": 1}, True), ({"in_b": 0}, True), ({"in_a": 0}, True)], "worst"),
+    "cpl_xor2_1": Bench("loop_xor2.sp", "xdut", {"in_a": 0, "in_b": 0}, TWO_PAIRS, "worst"),
+    "cpl_ha_1": Bench("loop_ha.sp", "xdut", {"in_a": 0, "in_b": 0}, TWO_PAIRS, "worst"),
     "cpl_s2d_1": Bench("loop_s2d.sp", "xdut", {"in_a": 1}, [
         ({"in_a": 0}, True), ({"in_a": 1}, True)], "worst"),
     "cpl_d2s_1": Bench("loop_d2s.sp", "xdut", {"in_a": 1, "in_an": 0}, [
