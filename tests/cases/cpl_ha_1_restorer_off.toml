@@ -1,4 +1,4 @@
-# cpl_ha_1 test vector: the committed sizes with both restorers off; the restorer widths are then not drawn.
+# cpl_ha_1 test vector: cpl_xor2_1's loop-chosen sizes in both modules with both restorers off; the restorer widths are then not drawn.
 # Built into build/variant/NAME and judged by signoff's drc and lvs.
 cell = "cpl_ha_1"
 chosen_by = "test case"
