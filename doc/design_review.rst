@@ -167,9 +167,9 @@ budget, measured figures in Bupal recorded figures.
    * - P3
      - the block's CLA stage needs cpl_ha_1, planned five steps later
      - medium
-     - cpl_ha_1 drawn in step 9, beside cpl_cla4_1: the XOR/XNOR and AND/NAND pass modules of the full adder's propagate and carry sections on the same input pairs, B on the gates of both
-     - whole ``signoff run`` after ``make all`` in the work tree at 4169645 with cpl_ha_1's files added (6 cores): drc, abutment, lvs, pex, lef, original, logic, liberty and arcs of cpl_ha_1 pass at both corners; static_cpl_ha_1 1.52 nA against 10; pin_access stays at 100.0 with its 8 pins. 38 sites, 68.9 um2, dual rail, against 23.6 um2 for sg13g2_xor2_1 and sg13g2_and2_1 single rail; sized at cpl_xor2_1's loop-chosen vector, not looped
-     - fixed for cpl_ha_1 (step 9); the block uses it from step 10 (``bupal:routed:uses/cpl_ha_1`` in signoff/pending); cpl_cla4_1 is not drawn yet
+     - cpl_ha_1 drawn in step 9, beside cpl_cla4_1: the XOR/XNOR and AND/NAND pass modules of the full adder's propagate and carry sections on the same input pairs, B on the gates of both; sized by the loop (report "Bupal sizing loop: cpl_ha_1")
+     - whole ``signoff run`` after ``make all`` and ``make views`` in the work tree at cc22101 (6 cores): drc, abutment, lvs, pex, lef, original, logic, liberty and arcs of cpl_ha_1 pass at both corners; static_cpl_ha_1 1.38 nA against 10; pin_access 30 of 30 pins (report "Bupal pin access"). 38 sites, 68.9 um2, dual rail, against 23.6 um2 for sg13g2_xor2_1 and sg13g2_and2_1 single rail
+     - fixed for cpl_ha_1 (step 9); the block uses it from step 10 (``bupal:routed:uses/cpl_ha_1`` in signoff/pending); cpl_cla4_1 is not drawn: its row does not hold its Metal2 (report "cpl_cla4_1 before drawing")
    * - P4
      - the circuit change breaks the fa_swapped_pair patch, so the faults check fails on every run
      - medium
