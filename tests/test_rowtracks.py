@@ -1,4 +1,4 @@
-"""Nets over the cuts of a row, by hand on three modules."""
+"""Nets over the cuts of a row, worked out on three modules."""
 import pytest
 
 from bupal import rowtracks
