@@ -209,8 +209,11 @@ cells as that of 072233a (their side states are one class each).
 | O | the same, beside P | 717 | 1,352 |
 | P | one transient a (input, slew row) holding every kept state: not kept | 791 | 1,503 |
 
-With cpl_ha_1 the characterise stage is past its 600 s share on 2 cores: 84 to 117 s over in these
-loaded runs; the four cells alone took 545 s on an idle machine (run I). Deck time of O summed over
+Run Q: the same command at commit 6ae39bf (cpl_ha_1 at its loop-chosen vector), `taskset -c 0,1`,
+the machine otherwise idle: 666 s wall, 1,264 s CPU.
+
+With cpl_ha_1 the characterise stage is past its 600 s share on 2 cores: 66 s over on an idle
+machine (run Q), 84 to 117 s in the loaded runs; the four cells alone took 545 s idle (run I). Deck time of O summed over
 both corners, 1,359 s: cpl_fa_1's table transients 913 s, cpl_ha_1's 169 s, cpl_fa_1's screening
 122 s, cpl_xor2_1's tables 96 s, every other kind under 20 s. The pending row
 `brief:budget:characterise` holds it.
