@@ -22,9 +22,10 @@ LOAD_PF = (0.001, 0.01, 0.04, 0.12, 0.3)     # output load, spans the kit's tabl
 SCREEN_MARGIN = 0.05                          # keep states within 5% of the slowest, at each screening point
 EDGES = ("rise", "fall")                      # output edges, screened and tabulated apart
 CAP_SLEW = 1                                  # slew index of the capacitance run
-TMAX_PS = 20.0                                # time-step cap; trtol below resolves the edges
-# against 1 ps steps at trtol 0.05, cpl_xor2_1's typ tables moved by at most 1.2 ps (0.4%) in delay and
-# 1.6 ps (3.7%, a 24 ps slew) in slew, in 40 s against about 6 min (work tree at 90b631e, 2 workers)
+TMAX_PS = 40.0                                # time-step cap; trtol below resolves the edges
+# against 1 ps steps at trtol 0.05, cpl_xor2_1's and cpl_d2s_1's typ tables lie within 5.9 ps (0.94%) in
+# delay and 1.7 ps (3.7%) in slew; with a 20 ps cap within 1.8 ps (0.43%) and 1.7 ps (3.4%), the library's
+# typ corner in 219 s against 148 s (2 cores each, side by side, work tree at 6ae39bf): the stage's share
 TRTOL = 0.5
 SETTLE_NS_PER_PF = 25.0                       # settle time per pF of load (8 x 3 kOhm)
 SETTLE_NS = 2.0                               # settle time with no load

@@ -14,8 +14,8 @@ module cpl_d2s_1 (A, A_N, Y);
   // load 0.04 pF (index_1[2], index_2[2]), the largest over an arc's
   // timing groups; each lies within its arc's tables at every corner.
   specify
-    (A => Y) = (0.449077, 0.326832);
-    (A_N => Y) = (0.449077, 0.326832);
+    (A => Y) = (0.449044, 0.325996);
+    (A_N => Y) = (0.449044, 0.325996);
   endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ module cpl_s2d_1 (A, Y, Y_N);
   // load 0.04 pF (index_1[2], index_2[2]), the largest over an arc's
   // timing groups; each lies within its arc's tables at every corner.
   specify
-    (A => Y) = (0.298743, 0.257693);
-    (A => Y_N) = (0.3524, 0.30519);
+    (A => Y) = (0.298575, 0.257567);
+    (A => Y_N) = (0.352337, 0.305134);
   endspecify
 endmodule
 `endcelldefine
