@@ -212,14 +212,19 @@ cells as that of 072233a (their side states are one class each).
 Run Q: the same command at commit 6ae39bf (cpl_ha_1 at its loop-chosen vector), `taskset -c 0,1`,
 the machine otherwise idle: 666 s wall, 1,264 s CPU.
 
-With cpl_ha_1 the characterise stage is past its 600 s share on 2 cores: 66 s over on an idle
-machine (run Q), 84 to 117 s in the loaded runs; the four cells alone took 545 s idle (run I). Deck time of O summed over
+With cpl_ha_1 the characterise stage was past its 600 s share on 2 cores: 66 s over on an idle
+machine (run Q), 84 to 117 s in the loaded runs; the four cells alone took 545 s idle (run I).
+
+Run R: as run Q at commit 9dcfdab, whose characteriser caps the transient step at 40 ps, not 20:
+402 s wall, 772 s CPU, inside the share. Against 1 ps steps (trtol 0.05, cpl_xor2_1 and cpl_d2s_1 at
+typ) the tables lie within 5.9 ps (0.94%) in delay and 1.7 ps (3.7%) in slew; with the 20 ps cap
+within 1.8 ps (0.43%) and 1.7 ps (3.4%). A 30 ps cap gave 4.3 ps (1.13%). Deck time of O summed over
 both corners, 1,359 s: cpl_fa_1's table transients 913 s, cpl_ha_1's 169 s, cpl_fa_1's screening
 122 s, cpl_xor2_1's tables 96 s, every other kind under 20 s. The pending row
 `brief:budget:characterise` holds it.
 
 cpl_cla4_1, counted and measured before drawing (report "cpl_cla4_1 before drawing: circuit, row
 routing, characterisation"): 341 side states in 35 classes, every class kept by the 5% rule, 175
-table transients a corner at 45 s each on its schematic: about 77 min a corner on 2 cores, about
-2.6 h for both, some 15 times the whole library's share. The pending row
-`brief:budget:cla4_char` holds it.
+table transients a corner at 45 s each on its schematic with the 20 ps cap: about 77 min a corner
+on 2 cores, about 2.6 h for both, some 15 times the whole library's share; at run R's 0.6 of run Q's
+time, about 1.6 h, still some 10 times. The pending row `brief:budget:cla4_char` holds it.

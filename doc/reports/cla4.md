@@ -90,7 +90,10 @@ other cores; stopped after 50 of its 175 table transients. CPU seconds by kind o
 Every class stayed within 5% of its arc's slowest at both screening points, so all 35 are
 tabulated: 175 table transients. At the measured 45 s a transient the typ corner comes to about
 9,200 CPU s, 77 min on 2 cores; both corners about 2.6 h, on the schematic; the extracted netlist
-adds the wiring's nodes. Against the whole library's 10-minute share: about 15 times over.
+adds the wiring's nodes. Against the whole library's 10-minute share: about 15 times over. The
+characteriser's 40 ps step cap, taken since (commit 9dcfdab), ran the library in 0.6 of the time
+(runs Q and R of the stage budget); at that ratio about 1.6 h, some 10 times over (a projection, not
+run on cpl_cla4_1).
 
 Done to bring it down, with what is judged unchanged: one copy a class (341 states to 35: about
 10 times fewer screening and table copies); leakage in .op decks of 16 states (512 states in one .op
