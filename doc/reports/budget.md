@@ -228,3 +228,20 @@ routing, characterisation"): 341 side states in 35 classes, every class kept by 
 table transients a corner at 45 s each on its schematic with the 20 ps cap: about 77 min a corner
 on 2 cores, about 2.6 h for both, some 15 times the whole library's share; at run R's 0.6 of run Q's
 time, about 1.6 h, still some 10 times. The pending row `brief:budget:cla4_char` holds it.
+
+Run S: `bash .ci/run` on a clean clone beside the sign-off folder, empty HOME, commit 66d2766
+(cpl_ha_1, the 40 ps step cap), 8 cores, the machine otherwise idle; exit 0, SIGNOFF OPEN, both
+faults caught. Not a 2-core run.
+
+| stage | share (min) | 8 cores (s) |
+|---|---|---|
+| build | 1 | 17 |
+| characterise | 10 | 136 |
+| views | 1 | 0 |
+| block | 9 | 127 |
+| variant (18 sizing vectors) | in slack | 244 |
+| pytest (669 passed, 1 listed miss) | 6 | 422 |
+| signoff, whole, with two faults | 20 | 126 |
+| total, with installs | 60 | 1111 |
+
+pytest is past its share even on 8 cores: the committed-vector test now evaluates five cells.
