@@ -400,3 +400,10 @@ def xor_section(b, s, x0=0, short_lo=False):
     b.m1(xa - m1p, lo, xa + m1p, L.y2 + m1p)
     t["a"] = [(xa, lo, L.y2 + m1p)]
     return t
+
+
+def mux_section(b, s, x0=0):
+    """Dual-rail 2:1 multiplexer: strips an | hi | x_n | lo | cin and a | hi | x | lo | ci, so that
+    x = hi ? a : ci and x_n = hi ? an : cin. x_n lies left of x: the restorer gate lines share one
+    level (pass_section, crossed)."""
+    return pass_section(b, s, [["an", "x_n", "cin"], ["a", "x", "ci"]], [["hi", "lo"], ["hi", "lo"]], x0)

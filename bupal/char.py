@@ -586,22 +586,25 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
         shutil.rmtree(folder)  # no run folder of an earlier run stays beside these
     cells = {n: Cell(n, Path(build) / "extracted" / f"{n}.spice", corner, folder / n) for n in names}
     plan = {n: plan_arcs(c.logic) for n, c in cells.items()}
-    # one copy measures every full side state of its class: rep[cell, input][state] -> its class's first
-    rep = {}
+    # one copy measures every full side state of its class: reps[cell, input][state] -> its class's first
+    reps = {}
     for c in cells.values():
         for inp in c.logic.inputs:
-            first, rep[c.name, inp] = {}, {}
+            first, reps[c.name, inp] = {}, {}
             for (i, o, sense), (ss, held) in plan[c.name].items():
                 for s in ss if i == inp else ():
                     full = s | held
-                    rep[c.name, inp][side_key(full)] = first.setdefault(c.state_class(inp, full), full)
+                    reps[c.name, inp][side_key(full)] = first.setdefault(c.state_class(inp, full), full)
+
+    def rep(c, inp, full):
+        return reps[c.name, inp][side_key(full)]
     # screening: groups (input, output, sense) with several side states, one copy per class of
     # full side states at two grid points
     screen = []
     for c in cells.values():
         for inp in c.logic.inputs:
             sides = {side_key(r): r for (i, o, sense), (ss, held) in plan[c.name].items()
-                     if i == inp and len(ss) > 1 for s in ss for r in [rep[c.name, inp][side_key(s | held)]]}
+                     if i == inp and len(ss) > 1 for s in ss for r in [rep(c, inp, s | held)]}
             if sides:
                 first, last = (0, 0), (len(c.slews) - 1, len(c.loads) - 1)
                 points = [(s, si, li) for s in sides.values() for si, li in dict.fromkeys((first, last))]
@@ -632,7 +635,7 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
                 kept = {e: keys for e in EDGES}
             else:
                 got = scr.get((c.name, inp, o), {})
-                screened = {side_key(s): screened_delays(got.get(side_key(rep[c.name, inp][side_key(s | held)]), {}),
+                screened = {side_key(s): screened_delays(got.get(side_key(rep(c, inp, s | held)), {}),
                                                          c, f"{c.name} {inp} -> {o}, side state {side_key(s)}")
                             for s in sides}
                 kept = choose_per_edge(screened)
@@ -645,7 +648,7 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
             for side in sides:
                 if not any(side_key(side) in kept[e] for e in EDGES):
                     continue
-                r = rep[c.name, inp][side_key(side | held)]
+                r = rep(c, inp, side | held)
                 for si in range(len(c.slews)):
                     key = (c.name, inp, side_key(r), si)
                     if key not in runs:
@@ -661,7 +664,7 @@ def characterise(names, corner, build=ROOT / "build", workers=None):
             used = [s for s in sides if any(side_key(s) in kept[e] for e in EDGES)]
             per_state = {}
             for s in used:
-                sk, fk = side_key(s), side_key(rep[c.name, inp][side_key(s | held)])
+                sk, fk = side_key(s), side_key(rep(c, inp, s | held))
                 per_state[sk] = {
                     f"{what}_{e}": [[meas[(c.name, inp, fk, si, li, o, e)][k] for li in range(len(c.loads))]
                                     for si in range(len(c.slews))]

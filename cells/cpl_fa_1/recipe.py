@@ -1,5 +1,5 @@
 """cpl_fa_1: S = A ^ B ^ CI and CO = majority, each with its complement; dual-rail in and out."""
-from bupal.blocks import pass_section, xor_section
+from bupal.blocks import mux_section, xor_section
 from bupal.compose import compose, plan
 from bupal.draw import Builder
 from bupal.errors import NoRoom
@@ -45,15 +45,11 @@ def section_sizes(s, key):
 
 
 def carry_section(b, s, nf):
-    if nf == 1:
-        # x_n left of x: the restorer gate lines share one level (pass_section, crossed)
-        strips = [["an", "x_n", "cin"], ["a", "x", "ci"]]
-        gates = [["hi", "lo"], ["hi", "lo"]]
-    else:
+    if nf != 1:
         # the row holds one finger up to 0.73 um beside its restorer; two fingers' sources and pass
         # nodes found no Metal2 plan beside the sum's CI gates
         raise NoRoom("carry_nf", f"= {nf}: the carry path is drawn with one finger a device")
-    return pass_section(b, s, strips, gates)
+    return mux_section(b, s)
 
 
 # Metal2 track plan: each net's track options in order, left track first where a net jogs;

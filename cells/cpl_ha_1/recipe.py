@@ -1,5 +1,5 @@
 """cpl_ha_1: S = A ^ B and CO = A & B, each with its complement; dual-rail in and out."""
-from bupal.blocks import pass_section, xor_section
+from bupal.blocks import mux_section, xor_section
 from bupal.compose import compose, plan
 from bupal.draw import Builder
 from bupal.errors import NoRoom
@@ -45,11 +45,7 @@ def draw(b, s):
         sub = Builder(b.r, key)
         size = {k: s[v] for k, v in section_names(key).items()}
         try:
-            if key == "sum":
-                t = xor_section(sub, size)
-            else:
-                # x_n left of x: the restorer gate lines share one level (pass_section, crossed)
-                t = pass_section(sub, size, [["an", "x_n", "cin"], ["a", "x", "ci"]], [["hi", "lo"], ["hi", "lo"]])
+            t = xor_section(sub, size) if key == "sum" else mux_section(sub, size)
         except NoRoom as e:
             raise e.named(section_names(key)) from None
         sections[key] = (sub, t)
