@@ -1,4 +1,5 @@
-"""Liberty reader for the files bupal/liberty.py writes: cells, pins, timing groups, delay tables."""
+"""Liberty reader for the files bupal/liberty.py writes: cells, pins, timing groups, delay and transition tables."""
+import bisect
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,7 @@ class LibertyError(BupalError):
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|"(?:[^"\\\n]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
 DELAYS = ("cell_rise", "cell_fall")
+TRANSITIONS = ("rise_transition", "fall_transition")
 
 
 @dataclass
@@ -36,6 +38,22 @@ class Table:
         flat = [v for row in self.values for v in row]
         return min(flat), max(flat)
 
+    def lookup(self, x1, x2):
+        """The value at (index_1 value, index_2 value) as OpenSTA reads a table: bilinear between the
+        two index points on each side. Only inside the index range: no extrapolation."""
+        ij = []
+        for x, idx, name in ((x1, self.index_1, "index_1"), (x2, self.index_2, "index_2")):
+            if len(idx) < 2 or any(b <= a for a, b in zip(idx, idx[1:])):
+                raise LibertyError(f"{name} {idx} is not rising with two or more points")
+            if not idx[0] <= x <= idx[-1]:
+                raise LibertyError(f"{x:g} lies outside {name} {idx[0]:g} to {idx[-1]:g}")
+            i = min(bisect.bisect_right(idx, x) - 1, len(idx) - 2)
+            ij.append((i, (x - idx[i]) / (idx[i + 1] - idx[i])))
+        (i, f1), (j, f2) = ij
+        v = self.values
+        return ((1 - f1) * (1 - f2) * v[i][j] + f1 * (1 - f2) * v[i + 1][j]
+                + f1 * f2 * v[i + 1][j + 1] + (1 - f1) * f2 * v[i][j + 1])
+
 
 @dataclass
 class Timing:
@@ -44,6 +62,7 @@ class Timing:
     timing_type: str
     when: str
     tables: dict                                  # cell_rise / cell_fall -> Table
+    transitions: dict = field(default_factory=dict)   # rise_transition / fall_transition -> Table
 
 
 @dataclass
@@ -216,11 +235,12 @@ def from_text(text, where="<text>"):
                 if not isinstance(rel, str) or not rel.split():
                     raise LibertyError(f"{where}: line {tg.line}: timing of {cg.args[0]}/{pg.args} has no related_pin")
                 tables = {t.kind: _table(t, templates, where) for t in tg.groups if t.kind in DELAYS}
+                transitions = {t.kind: _table(t, templates, where) for t in tg.groups if t.kind in TRANSITIONS}
                 for r in rel.split():
                     for name in pg.args:
                         pins[name].timings.append(Timing(r, tg.attrs.get("timing_sense", ""),
                                                          tg.attrs.get("timing_type", "combinational"),
-                                                         tg.attrs.get("when", ""), tables))
+                                                         tg.attrs.get("when", ""), tables, transitions))
         cells[cg.args[0]] = Cell(cg.args[0], pins)
     name = top.args[0] if top.args else ""
     return Library(name, where, cells)

@@ -83,6 +83,52 @@ def test_reader_reads_cell_pins_and_arcs(tmp_path):
     assert rise.values == grid(0.06, 1.0)
     assert arcs[0].tables["cell_fall"].at(4, 0) == pytest.approx(0.48)
     assert set(arcs[0].tables) == {"cell_rise", "cell_fall"}   # transitions are not delays
+    assert set(arcs[0].transitions) == {"rise_transition"}
+    assert arcs[0].transitions["rise_transition"].values == grid(0.02, 1.0)
+
+
+# cpl_s2d_1's Y_N fall_transition around (0.19 ns, 0.025 pF), typ, before its grid had a point there
+BEND = libread.Table([0.08, 0.3], [0.01, 0.04], [[0.0582505, 0.200714], [0.0985843, 0.20841]])
+
+
+def test_lookup_midway_is_the_mean_of_the_four_corners():
+    # hand: (58.2505 + 200.714 + 98.5843 + 208.41) / 4 = 141.4897 ps, OpenSTA's report_dcalc 0.14149
+    assert BEND.lookup(0.19, 0.025) == pytest.approx(0.1414897, abs=1e-7)
+
+
+def test_lookup_weights_each_axis_apart():
+    # a quarter along index_1, three quarters along index_2, by hand
+    want = 0.75 * 0.25 * 0.0582505 + 0.25 * 0.25 * 0.0985843 + 0.25 * 0.75 * 0.20841 + 0.75 * 0.75 * 0.200714
+    assert BEND.lookup(0.135, 0.0325) == pytest.approx(want, abs=1e-9)
+    # the axes the other way round give another value: index_1 is the slew, index_2 the load
+    assert BEND.lookup(0.135, 0.0325) != pytest.approx(BEND.lookup(0.245, 0.0175), abs=1e-4)
+    flip = libread.Table(BEND.index_2, BEND.index_1, [list(r) for r in zip(*BEND.values)])
+    assert flip.lookup(0.0325, 0.135) == pytest.approx(want, abs=1e-9)
+
+
+@pytest.mark.parametrize("x1, x2", [(0.08, 0.01), (0.3, 0.04), (0.08, 0.04), (0.3, 0.01)])
+def test_lookup_at_an_index_point_is_its_value(x1, x2):
+    i, j = BEND.index_1.index(x1), BEND.index_2.index(x2)
+    assert BEND.lookup(x1, x2) == pytest.approx(BEND.values[i][j], abs=1e-12)
+
+
+def test_lookup_rises_with_each_index_on_a_rising_table():
+    t = libread.Table([1.0, 2.0, 4.0], [1.0, 3.0], [[1.0, 2.0], [3.0, 5.0], [4.0, 9.0]])
+    assert t.lookup(3.0, 2.0) == pytest.approx(0.5 * (4.0 + 6.5))   # rows 2 and 4 at load 2, by hand
+    assert t.lookup(1.5, 1.0) < t.lookup(2.5, 1.0) and t.lookup(3.0, 1.5) < t.lookup(3.0, 2.5)
+
+
+@pytest.mark.parametrize("x1, x2", [(0.3005, 0.025), (0.0795, 0.025), (0.19, 0.0405), (0.19, 0.0095)])
+def test_lookup_just_outside_the_index_fails(x1, x2):
+    with pytest.raises(libread.LibertyError, match="outside index_"):
+        BEND.lookup(x1, x2)
+
+
+@pytest.mark.parametrize("idx", [[0.08], [0.3, 0.08], [0.08, 0.08]])
+def test_lookup_on_an_index_not_rising_fails(idx):
+    t = libread.Table(idx, [0.01, 0.04], [[0.1, 0.2]] * len(idx))
+    with pytest.raises(libread.LibertyError, match="not rising"):
+        t.lookup(0.08, 0.02)
 
 
 @pytest.mark.parametrize("cut", [0.3, 0.6, 0.95])
