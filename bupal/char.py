@@ -48,8 +48,14 @@ def pool_size():
 
 
 def grid(recipe):
+    """The cell's index points: its recipe's GRID, else the library's; each axis positive and rising."""
     g = getattr(recipe, "GRID", {})
-    return tuple(g.get("slew_ns", SLEW_NS)), tuple(g.get("load_pf", LOAD_PF))
+    axes = tuple(g.get("slew_ns", SLEW_NS)), tuple(g.get("load_pf", LOAD_PF))
+    for key, axis in zip(("slew_ns", "load_pf"), axes):
+        if not axis or axis[0] <= 0 or any(b <= a for a, b in zip(axis, axis[1:])):
+            where = getattr(recipe, "__file__", "recipe")
+            raise CharError(f"{where}: GRID {key} {list(axis)} is not positive and rising")
+    return axes
 
 
 def ramp_ns(slew):

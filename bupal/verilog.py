@@ -9,9 +9,9 @@ from .errors import BupalError
 from .logic import CellLogic
 from .rules import ROOT
 
-# table point (index_1, index_2): 0.3 ns, 0.04 pF, the grid centre; signoff wants each
+# (input slew ns, load pF), read from each cell's own grid as STA reads it; signoff wants each
 # specify delay inside its arc's table range at every corner
-REF = (2, 2)
+REF = (0.3, 0.04)
 TYPICAL = "typ_1p20V_25C"
 KINDS = ("cell_rise", "cell_fall")
 
@@ -60,7 +60,7 @@ def delays(typ, cell, arcs):
         gs = groups(typ, cell, inp, out)
         if not gs:
             raise BupalError(f"{typ.path}: {cell} has no timing arc {inp} -> {out}, which its function has")
-        got[(inp, out)] = tuple(max(t.tables[k].at(*REF) for t in gs) for k in KINDS)
+        got[(inp, out)] = tuple(max(t.tables[k].lookup(*REF) for t in gs) for k in KINDS)
     return got
 
 
@@ -88,11 +88,9 @@ def view(cell, model_path, typ, lib_name):
     ends = [m.start() for m in re.finditer(r"^endmodule\b", model, re.M)]
     if len(ends) != 1:
         raise BupalError(f"{model_path}: {len(ends)} lines begin with endmodule, expected 1")
-    t = typ.cells[cell].pins[arcs[0][1]].timings[0].tables["cell_rise"]
-    slew, load = t.index_1[REF[0]], t.index_2[REF[1]]
-    block = [f"  // Path delays (ns): {lib_name} cell_rise, cell_fall at input slew {fmt(slew)} ns and",
-             f"  // load {fmt(load)} pF (index_1[{REF[0]}], index_2[{REF[1]}]), the largest over an arc's",
-             "  // timing groups; each lies within its arc's tables at every corner.",
+    block = [f"  // Path delays (ns): {lib_name} cell_rise, cell_fall at input slew {fmt(REF[0])} ns and",
+             f"  // load {fmt(REF[1])} pF, read between index points as STA reads them, the largest over an",
+             "  // arc's timing groups; each lies within its arc's tables at every corner.",
              "  specify"]
     block += [f"    ({i} => {o}) = ({fmt(r)}, {fmt(f)});" for (i, o), (r, f) in got.items()]
     block += ["  endspecify", ""]

@@ -2,9 +2,9 @@ Bupal review table
 ==================
 
 One row for each finding of the Bupal design review (R1 to R13; N1 to N4 and P1 to P5 from its
-reviews of the plan's changes; P3 and P5 are entered with the steps that carry them) and each
+reviews of the plan's changes; P3 and P5 are entered with the steps that carry them), each
 case of the second review of the plan (S1 to S4, worked in the report "Review 2: shared driver
-on diffusion inputs, current through data pins"). "Step N" is Bupal
+on diffusion inputs, current through data pins") and each fault found in landed work (L1 on). "Step N" is Bupal
 architecture, section 14; "open" means the step that carries the fix has not landed. Severity is
 what the failing case does to the library's users or to CI. Stage times are in Bupal stage
 budget, measured figures in Bupal recorded figures.
@@ -176,3 +176,9 @@ budget, measured figures in Bupal recorded figures.
      - the patch rewritten with the circuit: CI and CI_N swapped on the sum gates and the carry sources, landings and track plan with them
      - faults check of a whole ``signoff run`` (fa_swapped_pair must fail logic:cpl_fa_1); the patched cell drawn and extracted LVS clean against its patched schematic at the start vector (work tree at 82d70cd with the carry-path edits, 1 core)
      - fixed (step 7)
+   * - L1
+     - cpl_s2d_1's tables off between index points: Y_N transition 7% long, Y_N delays 8.6% short
+     - medium
+     - index points at the bends, 10 slews x 9 loads
+     - tests/test_between_points.py, both corners
+     - fixed

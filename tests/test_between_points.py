@@ -17,7 +17,7 @@ BOUND_PCT, BOUND_PS = 5.0, 2.0
 # input-slew-set at typ_1p20V_25C
 BEND_POINTS = ((0.19, 0.025), (0.6, 0.08))
 T1, GAP = 0.2, 8.0      # ns: A rises at T1 and falls GAP later; every output settles in between
-# 5 ps steps: within 0.54% and 0.24 ps of 1 ps steps at the 18 points of the 5x5 grid (typ, views of 73ba350)
+# 5 ps steps: within 0.48 ps, a quarter of the bound, of 1 ps steps at all 74 points (typ, 10x9 grid)
 STEP_PS = 5
 # (A edge, output, output edge): Y follows A, Y_N is its complement
 EDGES = (("rise", "Y", "rise"), ("rise", "Y_N", "fall"), ("fall", "Y", "fall"), ("fall", "Y_N", "rise"))

@@ -14,6 +14,7 @@ from test_logic import check_against_brute_force
 
 from bupal import char, liberty, spice
 from bupal.logic import CellLogic
+from bupal.recipes import load_recipe
 from bupal.spice import CharError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -251,6 +252,19 @@ def test_unused_input_has_no_sensitising_state():
     # C lies outside Y's support: A's arc has one state, with C held at 0
     assert [(s.state, s.sense) for s in logic.sensitising("A", "Y")] == [({}, "positive")]
     assert logic.held("A", "Y") == {"C": 0}
+
+
+def test_grid_from_the_recipe_or_the_library():
+    assert char.grid(SimpleNamespace()) == (char.SLEW_NS, char.LOAD_PF)
+    assert char.grid(SimpleNamespace(GRID={"slew_ns": [0.0186, 0.19, 2.5]})) == ((0.0186, 0.19, 2.5), char.LOAD_PF)
+    assert char.grid(load_recipe("cpl_s2d_1"))[0] != char.SLEW_NS
+
+
+@pytest.mark.parametrize("grid", [{"slew_ns": [0.0186, 0.3, 0.3, 2.5]}, {"slew_ns": [0.0186, 0.3, 0.19]},
+                                  {"load_pf": [0.0, 0.01]}, {"load_pf": [-0.001, 0.01]}, {"load_pf": []}])
+def test_grid_not_rising_or_not_positive_fails(grid):
+    with pytest.raises(CharError, match="not positive and rising"):
+        char.grid(SimpleNamespace(GRID=grid))
 
 
 def test_unused_input_gets_no_arc(tmp_path, monkeypatch):

@@ -186,6 +186,13 @@ def test_specify_delay_is_the_table_value_at_the_stated_point(tmp_path):
     assert specify(text)[("A_N", "Y")] == (0.66, 0.69)   # grid(0.06) and grid(0.09) at (2, 2)
 
 
+def test_specify_delay_between_index_points_is_read_as_sta_reads_it(tmp_path):
+    out = build_dir(tmp_path, d2s_lib().replace("0.0186, 0.08, 0.3, 0.9, 2.5", "0.0186, 0.08, 0.2, 0.4, 2.5"))
+    verilog.main(["cpl_d2s_1"], out)
+    # 0.3 ns midway between rows 2 and 3 at load 0.04 pF: grid(0.05) 0.65 and 0.75, grid(0.08) 0.68 and 0.78
+    assert specify((out / "verilog" / "cpl_d2s_1.v").read_text())[("A", "Y")] == pytest.approx((0.70, 0.73))
+
+
 def test_view_is_model_plus_specify(tmp_path):
     out = build_dir(tmp_path)
     verilog.main(["cpl_d2s_1"], out)

@@ -5,6 +5,10 @@ from bupal.errors import BupalError, NoRoom
 PARAMS = {"in_wn": "width", "in_wp": "width", "out_wn": "width", "out_wp": "width",
           "tg_wn": "width", "tg_wp": "width"}
 
+# index points where the tables bend: Y_N's delay and transition turn from load-set to input-slew-set
+GRID = {"slew_ns": (0.0186, 0.03, 0.08, 0.12, 0.19, 0.3, 0.45, 0.9, 1.3, 2.5),
+        "load_pf": (0.001, 0.0025, 0.005, 0.01, 0.017, 0.04, 0.06, 0.12, 0.3)}
+
 # A single-rail: no complement pin
 LOGIC = {
     "inputs": {"A": None},

@@ -11,8 +11,8 @@ module cpl_d2s_1 (A, A_N, Y);
   wire legal = A ^ A_N;
   assign Y = (legal === 1'b1) ? A : 1'bx;
   // Path delays (ns): bupal_typ_1p20V_25C.lib cell_rise, cell_fall at input slew 0.3 ns and
-  // load 0.04 pF (index_1[2], index_2[2]), the largest over an arc's
-  // timing groups; each lies within its arc's tables at every corner.
+  // load 0.04 pF, read between index points as STA reads them, the largest over an
+  // arc's timing groups; each lies within its arc's tables at every corner.
   specify
     (A => Y) = (0.449044, 0.325996);
     (A_N => Y) = (0.449044, 0.325996);

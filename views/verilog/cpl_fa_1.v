@@ -16,8 +16,8 @@ module cpl_fa_1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
   assign CO = (legal === 1'b1) ? co : 1'bx;
   assign CO_N = (legal === 1'b1) ? !co : 1'bx;
   // Path delays (ns): bupal_typ_1p20V_25C.lib cell_rise, cell_fall at input slew 0.3 ns and
-  // load 0.04 pF (index_1[2], index_2[2]), the largest over an arc's
-  // timing groups; each lies within its arc's tables at every corner.
+  // load 0.04 pF, read between index points as STA reads them, the largest over an
+  // arc's timing groups; each lies within its arc's tables at every corner.
   specify
     (A => S) = (0.456706, 0.467146);
     (A_N => S) = (0.456706, 0.467146);

@@ -10,11 +10,11 @@ module cpl_s2d_1 (A, Y, Y_N);
   assign Y = A;
   assign Y_N = ~A;
   // Path delays (ns): bupal_typ_1p20V_25C.lib cell_rise, cell_fall at input slew 0.3 ns and
-  // load 0.04 pF (index_1[2], index_2[2]), the largest over an arc's
-  // timing groups; each lies within its arc's tables at every corner.
+  // load 0.04 pF, read between index points as STA reads them, the largest over an
+  // arc's timing groups; each lies within its arc's tables at every corner.
   specify
-    (A => Y) = (0.298575, 0.257567);
-    (A => Y_N) = (0.352337, 0.305134);
+    (A => Y) = (0.298574, 0.257595);
+    (A => Y_N) = (0.352383, 0.305138);
   endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ module cpl_xor2_1 (A, A_N, B, B_N, X, X_N);
   assign X = (legal === 1'b1) ? (A & B_N | A_N & B) : 1'bx;
   assign X_N = (legal === 1'b1) ? (A & B | A_N & B_N) : 1'bx;
   // Path delays (ns): bupal_typ_1p20V_25C.lib cell_rise, cell_fall at input slew 0.3 ns and
-  // load 0.04 pF (index_1[2], index_2[2]), the largest over an arc's
-  // timing groups; each lies within its arc's tables at every corner.
+  // load 0.04 pF, read between index points as STA reads them, the largest over an
+  // arc's timing groups; each lies within its arc's tables at every corner.
   specify
     (A => X) = (0.338055, 0.317602);
     (A_N => X) = (0.338055, 0.317602);
