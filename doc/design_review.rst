@@ -182,3 +182,9 @@ budget, measured figures in Bupal recorded figures.
      - index points at the bends, 10 slews x 9 loads
      - tests/test_between_points.py, both corners
      - fixed
+   * - L2
+     - README: B arcs read good behind a real A/A_N driver (11 to 20% slower at fanout one), cpl_s2d_1 "edges matched", cpl_ha_1 missing
+     - medium
+     - README states each; brief:review2:S1 reworded
+     - none: documents alone
+     - fixed in the documents; S1 stays open

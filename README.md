@@ -18,11 +18,17 @@ Tools on PATH: KLayout, Magic, Netgen, ngspice, Icarus Verilog (`iverilog`, with
 |---|---|---|---|
 | cpl_xor2_1 | A A_N B B_N -> X X_N | X = A ^ B | yes |
 | cpl_fa_1 | A A_N B B_N CI CI_N -> S S_N CO CO_N | S = A ^ B ^ CI, CO = majority | yes |
-| cpl_s2d_1 | A -> Y Y_N | Y = A, Y_N = !A, edges matched | yes |
+| cpl_s2d_1 | A -> Y Y_N | Y = A, Y_N = !A; rail skew 8.03 / 11.63 ps (typ / slow) at 5 fF a rail, larger into a pass-input pair, not bounded (signoff/pending) | yes |
 | cpl_d2s_1 | A A_N -> Y | Y = A | yes |
+| cpl_ha_1 | A A_N B B_N -> S S_N CO CO_N | S = A ^ B, CO = A & B | yes |
 
 The other cells of the locked list are not drawn yet; signoff/pending lists what each lacks.
 Dual-rail inputs must stay legal (A != A_N); the Verilog models give x otherwise.
+
+The timing tables are measured with ideal sources on the pass inputs (A and A_N). Behind a real
+driver the arcs from B are slower than the tables: one sg13g2_inv_1 a rail adds 11 to 20% to
+cpl_xor2_1's B->X at a fanout of one and up to 382 ps at 16 (report "Review 2", case 1), and the
+B arcs of cpl_ha_1 and cpl_fa_1 behave alike. STA through B is optimistic until a derate exists.
 
 ## Use
 
