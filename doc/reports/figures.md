@@ -50,6 +50,7 @@ is compared at one point with a second simulation, at typ_1p20V_25C, by the test
 | skew_s2d delays and skew, cpl_s2d_1 | 50 ps ramp, 5 fF | own deck, crossings found in Python | 1 ps each delay, 0.5 ps the skew | tests/test_study.py::test_skew_bench_against_a_plain_deck |
 | study case 3 static power, cpl_xor2_1, every state | .op | bupal.static's bench on the same netlist | 2% | tests/test_study.py::test_data_pin_static_power_against_the_static_bench |
 | study case 1 ideal-source B -> X delay | 50 ps, 5 fF | the characteriser's Liberty, interpolated | 1.3% (computed once) | report "Review 2: shared driver on diffusion inputs, current through data pins", case 1 |
+| cpl_s2d_1's delay and transition tables between index points (signoff's arcs check judges grid points and bends) | 0.19 ns and 0.025 pF, 0.6 ns and 0.08 pF, and the middle of every grid cell, both corners | plain deck, ngspice's own measures, 5 ps steps; the tables read as OpenSTA reads them (checked against its report_dcalc) | 5% or 2 ps | tests/test_between_points.py |
 
 Until commit cfd46ef, tests/test_char_second.py also compared one delay, one pin capacitance, one
 energy and one leakage with plain decks and closed-form estimates; signoff's arcs check does each
