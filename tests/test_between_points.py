@@ -1,5 +1,6 @@
 """cpl_s2d_1's shipped Liberty read between its index points as OpenSTA reads it, against ngspice on
 the extracted netlist: each delay and transition within 5% or 2 ps."""
+import math
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +17,7 @@ BOUND_PCT, BOUND_PS = 5.0, 2.0
 # (20-80% input slew ns, load pF on each rail): where Y_N's fall transition turns from load-set to
 # input-slew-set at typ_1p20V_25C
 BEND_POINTS = ((0.19, 0.025), (0.6, 0.08))
-T1, GAP = 0.2, 8.0      # ns: A rises at T1 and falls GAP later; every output settles in between
+T1 = 0.2                # ns, A's first edge
 # 5 ps steps: within 0.48 ps, a quarter of the bound, of 1 ps steps at all 74 points (typ, 10x9 grid)
 STEP_PS = 5
 # (A edge, output, output edge): Y follows A, Y_N is its complement
@@ -46,13 +47,26 @@ def centres(lib):
             for c, d in zip(t.index_2, t.index_2[1:])]
 
 
-def deck(corner, points, net):
-    """One copy a point: A a straight ramp rising at T1 and falling at T1 + GAP, each rail loaded alike;
+def window(lib, point):
+    """ns from A's edge until every output has settled, by the tables under test: the ramp, the delay
+    and three transitions, rounded up to a power of two so that points share decks. An output not
+    settled by then fails the run."""
+    slew, load = point
+    w = 1.0
+    for _, pin, o_edge in EDGES:
+        t = [x for x in lib.cells[CELL].pins[pin].timings if x.related_pin == "A"][0]
+        w = max(w, slew / 0.6 + t.tables[f"cell_{o_edge}"].lookup(slew, load)
+                + 3 * t.transitions[f"{o_edge}_transition"].lookup(slew, load))
+    return 2.0 ** math.ceil(math.log2(w))
+
+
+def deck(corner, points, gap, net):
+    """One copy a point: A a straight ramp rising at T1 and falling gap later, each rail loaded alike;
     ngspice's own measures, echoed."""
     vdd = corner["vdd"]
     lines = [f"* {CELL} at {len(points)} points between its index points"] + spice.corner_lines(corner)
     lines += [f".include {net}", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    meas, names, t2 = [], [], T1 + GAP
+    meas, names, t2 = [], [], T1 + gap
     for k, (slew, load) in enumerate(points):
         r = slew / 0.6                                 # 0-100% of a 20-80% straight ramp
         lines += [f"Va{k} a{k} 0 pwl(0 0 {T1}n 0 {T1 + r:.6f}n {vdd} {t2}n {vdd} {t2 + r:.6f}n 0)",
@@ -66,11 +80,10 @@ def deck(corner, points, net):
             names += [f"delay_{name}", f"slew_{name}"]
         # each output settled before the next edge of A and at the end
         for node in (f"y{k}", f"yn{k}"):
-            for when, t in (("before", t2 - 0.001), ("end", 2 * GAP + T1)):
+            for when, t in (("before", t2 - 0.001), ("end", t2 + gap - 0.001)):
                 meas.append(f"meas tran {when}_{node} find v({node}) at={t:.3f}n")
                 names.append(f"{when}_{node}")
-    slowest = max(s for s, _ in points) / 0.6
-    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {2 * GAP + T1 + slowest:.3f}n"] + meas
+    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {t2 + gap:.3f}n"] + meas
     lines += [f'echo "{n} = $&{n}"' for n in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -78,31 +91,44 @@ def deck(corner, points, net):
 SIMULATED = {}
 
 
-def simulate(corner, tmp_root):
-    """{(point, A edge, output): (delay ps, transition ps)} by ngspice at one corner."""
+def simulate(corner, points, gap, folder):
+    """{(point, A edge, output): (delay ps, transition ps)} by ngspice, one deck."""
     net = ROOT / "build" / "extracted" / f"{CELL}.spice"
     assert net.is_file(), f"{net} missing: the build stage makes it"
-    points = list(BEND_POINTS) + centres(shipped(corner))
     vdd = CORNERS[corner]["vdd"]
-    text, names = deck(CORNERS[corner], points, net)
-    folder = tmp_root / f"between_{corner}"
+    text, names = deck(CORNERS[corner], points, gap, net)
     got = spice.figures(spice.run(text, folder), names, str(folder))
     for k in range(len(points)):
         for node, before, end in ((f"y{k}", vdd, 0.0), (f"yn{k}", 0.0, vdd)):
             for when, want in (("before", before), ("end", end)):
                 assert abs(got[f"{when}_{node}"] - want) <= 0.02 * vdd, \
-                    f"{corner} {points[k]}: {node} at {got[f'{when}_{node}']:.3f} V {when}, not settled"
+                    f"{corner} {points[k]}: {node} at {got[f'{when}_{node}']:.3f} V {when}, not settled in {gap} ns"
     return {(p, a_edge, out): tuple(got[f"{what}_{k}_{a_edge}_{out.lower().replace('_', '')}{k}"] * 1e12
                                     for what in ("delay", "slew"))
             for k, p in enumerate(points) for a_edge, out, _ in EDGES}
 
 
 def simulated(corner, tmp_root):
-    """Every corner's run at the first call, side by side, one ngspice process a corner."""
+    """Every corner's points at the first call: a deck for each window, one ngspice process a deck.
+    A failed run fails every case that reads it."""
     if not SIMULATED:
-        with ThreadPoolExecutor(min(len(CORNERS), pool_size())) as pool:
-            runs = {c: pool.submit(simulate, c, tmp_root) for c in CORNERS}
-        SIMULATED.update({c: r.result() for c, r in runs.items()})
+        try:
+            jobs = {}
+            for c in CORNERS:
+                lib = shipped(c)
+                for p in list(BEND_POINTS) + centres(lib):
+                    jobs.setdefault((c, window(lib, p)), []).append(p)
+            with ThreadPoolExecutor(pool_size()) as pool:
+                runs = {(c, gap): pool.submit(simulate, c, pts, gap, tmp_root / f"between_{c}_{gap:g}ns")
+                        for (c, gap), pts in jobs.items()}
+            got = {c: {} for c in CORNERS}
+            for (c, _), r in runs.items():
+                got[c].update(r.result())
+            SIMULATED.update(got)
+        except Exception as e:
+            SIMULATED["failed"] = e
+    if "failed" in SIMULATED:
+        raise SIMULATED["failed"]
     return SIMULATED[corner]
 
 
@@ -135,6 +161,22 @@ def test_bend_points(corner, slew, load, tmp_path_factory):
 def test_grid_cell_centres(corner, tmp_path_factory):
     bad = misses(corner, centres(shipped(corner)), tmp_path_factory.getbasetemp())
     assert not bad, f"{len(bad)} past the bound: " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("point, gap, error, says", [
+    ((0.0186, 0.04), 0.5, AssertionError, "y0 at 1.0[0-9]* V before, not settled"),   # past 80%, short of 98%
+    ((0.0186, 0.3), 1.0, spice.CharError, "out of interval"),                        # short of 80%: no transition
+])
+def test_a_window_too_short_fails(tmp_path, point, gap, error, says):
+    with pytest.raises(error, match=says):
+        simulate("typ_1p20V_25C", [point], gap, tmp_path / "short")
+
+
+def test_window_rounds_up_to_a_power_of_two():
+    lib = shipped("typ_1p20V_25C")
+    assert window(lib, (0.0186, 0.001)) == 1.0
+    w = window(lib, (2.5, 0.3))
+    assert w >= 2.5 / 0.6 and math.log2(w) == int(math.log2(w))
 
 
 def test_lookup_against_opensta(tmp_path):
