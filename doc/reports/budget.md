@@ -193,8 +193,8 @@ loop ran; exit 0, SIGNOFF OPEN, both faults caught.
 | total, with installs | 60 | 971 |
 
 pytest ran past its 6-minute share on 8 cores (377 s; 351 s in run L, 417 s in the run of bbf24b7
-while loops ran beside it); no 2-core run was made at these commits. The pending row
-brief:budget:pytest holds it.
+while loops ran beside it); no 2-core run was made at these commits. Run V, below, is the first
+2-core run of pytest with the committed-vector test, inside the share.
 
 ## With cpl_ha_1, and cpl_cla4_1 projected
 
@@ -245,3 +245,27 @@ faults caught. Not a 2-core run.
 | total, with installs | 60 | 1111 |
 
 pytest is past its share even on 8 cores: the committed-vector test now evaluates five cells.
+
+## With cpl_s2d_1's own grid and the between-point test
+
+Run T: `python -m bupal char` (every cell, both corners) at commit 9a288b2 (cpl_s2d_1 on 10 slews
+x 9 loads) with `taskset -c 0,1`, beside the same command at b19301d (every cell on 5 x 5) with
+`taskset -c 2,3`, on the same netlists, the machine otherwise idle: 363.8 s against 348.8 s wall.
+
+Runs U and V: `bash .ci/run` on a clean clone beside the sign-off folder, `taskset -c 0,1`, empty
+HOME, the machine otherwise idle; exit 0, SIGNOFF OPEN, both faults caught. U at 46925ff, where the
+between-point test ran one 8 ns window for every point (61 s of pytest on 2 cores); V at 06be10f,
+one deck a settle window (22 s).
+
+| stage | share (min) | U: 2 cores (s) | V: 2 cores (s) |
+|---|---|---|---|
+| build | 1 | 11 | 11 |
+| characterise | 10 | 316 | 344 |
+| views | 1 | 1 | 1 |
+| block | 9 | 136 | 124 |
+| variant (18 sizing vectors) | in slack | 306 | 254 |
+| pytest | 6 | 390 (705 passed, 1 listed miss) | 305 (708 passed, 1 listed miss) |
+| signoff, whole, with two faults | 20 | 236 | 237 |
+| total, with installs | 60 | 1425 | 1300 |
+
+In run V every stage is inside its share on 2 cores; pytest by 55 s, from a single run.
