@@ -92,12 +92,12 @@ BEND = libread.Table([0.08, 0.3], [0.01, 0.04], [[0.0582505, 0.200714], [0.09858
 
 
 def test_lookup_midway_is_the_mean_of_the_four_corners():
-    # hand: (58.2505 + 200.714 + 98.5843 + 208.41) / 4 = 141.4897 ps, OpenSTA's report_dcalc 0.14149
+    # (58.2505 + 200.714 + 98.5843 + 208.41) / 4 = 141.4897 ps; OpenSTA's report_dcalc reads 0.14149
     assert BEND.lookup(0.19, 0.025) == pytest.approx(0.1414897, abs=1e-7)
 
 
 def test_lookup_weights_each_axis_apart():
-    # a quarter along index_1, three quarters along index_2, by hand
+    # a quarter along index_1, three quarters along index_2: the bilinear sum written out
     want = 0.75 * 0.25 * 0.0582505 + 0.25 * 0.25 * 0.0985843 + 0.25 * 0.75 * 0.20841 + 0.75 * 0.75 * 0.200714
     assert BEND.lookup(0.135, 0.0325) == pytest.approx(want, abs=1e-9)
     # the axes the other way round give another value: index_1 is the slew, index_2 the load
@@ -114,7 +114,7 @@ def test_lookup_at_an_index_point_is_its_value(x1, x2):
 
 def test_lookup_rises_with_each_index_on_a_rising_table():
     t = libread.Table([1.0, 2.0, 4.0], [1.0, 3.0], [[1.0, 2.0], [3.0, 5.0], [4.0, 9.0]])
-    assert t.lookup(3.0, 2.0) == pytest.approx(0.5 * (4.0 + 6.5))   # rows 2 and 4 at load 2, by hand
+    assert t.lookup(3.0, 2.0) == pytest.approx(0.5 * (4.0 + 6.5))   # rows 2 and 4, each at load 2 first
     assert t.lookup(1.5, 1.0) < t.lookup(2.5, 1.0) and t.lookup(3.0, 1.5) < t.lookup(3.0, 2.5)
 
 
