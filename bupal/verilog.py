@@ -60,7 +60,10 @@ def delays(typ, cell, arcs):
         gs = groups(typ, cell, inp, out)
         if not gs:
             raise BupalError(f"{typ.path}: {cell} has no timing arc {inp} -> {out}, which its function has")
-        got[(inp, out)] = tuple(max(t.tables[k].lookup(*REF) for t in gs) for k in KINDS)
+        try:
+            got[(inp, out)] = tuple(max(t.tables[k].lookup(*REF) for t in gs) for k in KINDS)
+        except libread.LibertyError as e:
+            raise BupalError(f"{typ.path}: {cell} arc {inp} -> {out}: {e}") from None
     return got
 
 

@@ -193,6 +193,12 @@ def test_specify_delay_between_index_points_is_read_as_sta_reads_it(tmp_path):
     assert specify((out / "verilog" / "cpl_d2s_1.v").read_text())[("A", "Y")] == pytest.approx((0.70, 0.73))
 
 
+def test_specify_point_outside_a_cells_grid_fails(tmp_path):
+    out = build_dir(tmp_path, d2s_lib().replace("0.0186, 0.08, 0.3, 0.9, 2.5", "0.0186, 0.08, 0.2, 0.25, 0.29"))
+    with pytest.raises(BupalError, match=r"bupal_typ_1p20V_25C.lib: cpl_d2s_1 arc A -> Y: 0.3 lies outside index_1"):
+        verilog.main(["cpl_d2s_1"], out)
+
+
 def test_view_is_model_plus_specify(tmp_path):
     out = build_dir(tmp_path)
     verilog.main(["cpl_d2s_1"], out)
