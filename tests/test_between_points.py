@@ -47,6 +47,17 @@ def centres(lib):
             for c, d in zip(t.index_2, t.index_2[1:])]
 
 
+def arc(lib, pin, o_edge):
+    """(delay table, transition table) of A -> pin for one output edge: one timing group, no when."""
+    timings = [t for t in lib.cells[CELL].pins[pin].timings if t.related_pin == "A"]
+    assert len(timings) == 1, f"{CELL} {pin}: {len(timings)} timing groups from A"
+    return timings[0].tables[f"cell_{o_edge}"], timings[0].transitions[f"{o_edge}_transition"]
+
+
+def node(out, k):
+    return f"{out.lower().replace('_', '')}{k}"
+
+
 def window(lib, point):
     """ns from A's edge until every output has settled, by the tables under test: the ramp, the delay
     and three transitions, rounded up to a power of two so that points share decks. An output not
@@ -54,9 +65,8 @@ def window(lib, point):
     slew, load = point
     w = 1.0
     for _, pin, o_edge in EDGES:
-        t = [x for x in lib.cells[CELL].pins[pin].timings if x.related_pin == "A"][0]
-        w = max(w, slew / 0.6 + t.tables[f"cell_{o_edge}"].lookup(slew, load)
-                + 3 * t.transitions[f"{o_edge}_transition"].lookup(slew, load))
+        delay, transition = arc(lib, pin, o_edge)
+        w = max(w, slew / 0.6 + delay.lookup(slew, load) + 3 * transition.lookup(slew, load))
     return 2.0 ** math.ceil(math.log2(w))
 
 
@@ -72,17 +82,17 @@ def deck(corner, points, gap, net):
         lines += [f"Va{k} a{k} 0 pwl(0 0 {T1}n 0 {T1 + r:.6f}n {vdd} {t2}n {vdd} {t2 + r:.6f}n 0)",
                   f"X{k} a{k} y{k} yn{k} vdd vss {CELL}", f"Cy{k} y{k} 0 {load}p", f"Cyn{k} yn{k} 0 {load}p"]
         for a_edge, out, o_edge in EDGES:
-            node = f"{out.lower().replace('_', '')}{k}"
-            name = f"{k}_{a_edge}_{node}"
+            n = node(out, k)
+            name = f"{k}_{a_edge}_{n}"
             lo, hi = (0.2 * vdd, 0.8 * vdd) if o_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
-            meas += [f"meas tran delay_{name} trig v(a{k}) val={vdd / 2} {a_edge}=1 targ v({node}) val={vdd / 2} {o_edge}=1",
-                     f"meas tran slew_{name} trig v({node}) val={lo} {o_edge}=1 targ v({node}) val={hi} {o_edge}=1"]
+            meas += [f"meas tran delay_{name} trig v(a{k}) val={vdd / 2} {a_edge}=1 targ v({n}) val={vdd / 2} {o_edge}=1",
+                     f"meas tran slew_{name} trig v({n}) val={lo} {o_edge}=1 targ v({n}) val={hi} {o_edge}=1"]
             names += [f"delay_{name}", f"slew_{name}"]
         # each output settled before the next edge of A and at the end
-        for node in (f"y{k}", f"yn{k}"):
+        for n in (node("Y", k), node("Y_N", k)):
             for when, t in (("before", t2 - 0.001), ("end", t2 + gap - 0.001)):
-                meas.append(f"meas tran {when}_{node} find v({node}) at={t:.3f}n")
-                names.append(f"{when}_{node}")
+                meas.append(f"meas tran {when}_{n} find v({n}) at={t:.3f}n")
+                names.append(f"{when}_{n}")
     lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {t2 + gap:.3f}n"] + meas
     lines += [f'echo "{n} = $&{n}"' for n in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -99,12 +109,11 @@ def simulate(corner, points, gap, folder):
     text, names = deck(CORNERS[corner], points, gap, net)
     got = spice.figures(spice.run(text, folder), names, str(folder))
     for k in range(len(points)):
-        for node, before, end in ((f"y{k}", vdd, 0.0), (f"yn{k}", 0.0, vdd)):
+        for n, before, end in ((node("Y", k), vdd, 0.0), (node("Y_N", k), 0.0, vdd)):
             for when, want in (("before", before), ("end", end)):
-                assert abs(got[f"{when}_{node}"] - want) <= 0.02 * vdd, \
-                    f"{corner} {points[k]}: {node} at {got[f'{when}_{node}']:.3f} V {when}, not settled in {gap} ns"
-    return {(p, a_edge, out): tuple(got[f"{what}_{k}_{a_edge}_{out.lower().replace('_', '')}{k}"] * 1e12
-                                    for what in ("delay", "slew"))
+                assert abs(got[f"{when}_{n}"] - want) <= 0.02 * vdd, \
+                    f"{corner} {points[k]}: {n} at {got[f'{when}_{n}']:.3f} V {when}, not settled in {gap} ns"
+    return {(p, a_edge, out): tuple(got[f"{what}_{k}_{a_edge}_{node(out, k)}"] * 1e12 for what in ("delay", "slew"))
             for k, p in enumerate(points) for a_edge, out, _ in EDGES}
 
 
@@ -138,11 +147,7 @@ def misses(corner, points, tmp_root):
     out = []
     for slew, load in points:
         for a_edge, pin, o_edge in EDGES:
-            timings = [t for t in lib.cells[CELL].pins[pin].timings if t.related_pin == "A"]
-            assert len(timings) == 1, f"{CELL} {pin}: {len(timings)} timing groups from A"
-            t = timings[0]
-            tables = (t.tables[f"cell_{o_edge}"], t.transitions[f"{o_edge}_transition"])
-            for what, table, s in zip(("delay", "transition"), tables, sim[((slew, load), a_edge, pin)]):
+            for what, table, s in zip(("delay", "transition"), arc(lib, pin, o_edge), sim[((slew, load), a_edge, pin)]):
                 v = table.lookup(slew, load) * 1e3
                 if not within(v, s):
                     out.append(f"A {a_edge} -> {pin} {o_edge} {what} at {slew:g} ns, {load:g} pF: "
@@ -195,7 +200,5 @@ def test_lookup_against_opensta(tmp_path):
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     got = [float(l.split("=")[1]) for l in p.stdout.splitlines() if l.startswith("Table value =")]
     # report_dcalc: A rise (Y_N fall delay, then its transition), then A fall
-    t = [x for x in shipped(corner).cells[CELL].pins["Y_N"].timings if x.related_pin == "A"][0]
-    want = [t.tables["cell_fall"].lookup(slew, load), t.transitions["fall_transition"].lookup(slew, load),
-            t.tables["cell_rise"].lookup(slew, load), t.transitions["rise_transition"].lookup(slew, load)]
+    want = [t.lookup(slew, load) for o_edge in ("fall", "rise") for t in arc(shipped(corner), "Y_N", o_edge)]
     assert got == pytest.approx(want, abs=2e-6), p.stdout
