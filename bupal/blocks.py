@@ -8,6 +8,8 @@ innermost source. Vertical levels come from the rule table and the template
 """
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from .errors import BupalError, NoRoom
 
 
@@ -162,11 +164,22 @@ def drain_offset(r, s, with_restorer):
     return gate_edge(r, rw, s["inv_wp"]) + rl + r.actcont_poly_space + r.cont_size // 2
 
 
+def wide_runs(b):
+    """The parts of the cell's Metal1 wider than M1.e's width condition and taller than its run:
+    the ones that a neighbour's Metal1 across a side junction must keep M1.e from."""
+    r = b.r
+    half = r.m1_wide_width // 2
+    m1 = kdb.Region(b.cell.begin_shapes_rec(b.li["Metal1"])).merged()
+    wide = m1.sized(-half).sized(half)
+    return kdb.Region([p for p in wide.each() if p.bbox().height() > r.m1_wide_run])
+
+
 def finish(b, pins):
     """Shift the drawing inside the cell, draw the frame and the pins.
 
     The left margin keeps half of each space rule to the cell edge, so that
-    cells abut; the width is the next whole number of sites.
+    cells abut, and a wide Metal1 part with a long run keeps M1.e less that
+    half; the width is the next whole number of sites.
     """
     r = b.r
     # Activ also keeps pSD.c inside the pSD that overhangs the edge.
@@ -174,6 +187,8 @@ def finish(b, pins):
                "GatPoly": (r.poly_space + 1) // 2, "Metal1": (r.m1_space + 1) // 2,
                "Metal2": (r.m2_space + 1) // 2}
     boxes = {k: b.cell.bbox_per_layer(b.li[k]) for k in margins}
+    margins["wide Metal1"] = r.m1_wide_space - margins["Metal1"]
+    boxes["wide Metal1"] = wide_runs(b).bbox()
     lo = min(boxes[k].left - m for k, m in margins.items() if not boxes[k].empty())
     hi = max(boxes[k].right + m for k, m in margins.items() if not boxes[k].empty())
     lo = (lo // r.grid) * r.grid  # down: the margin never shrinks

@@ -36,6 +36,9 @@ def main(argv=None):
     wi = sub.add_parser("wiring", help="wiring capacitance of each net of build/extracted/CELL.spice, and the targets")
     wi.add_argument("cells", nargs="*", help="default: every cell with a folder")
     wi.add_argument("--report", action="store_true", help="write doc/reports/wiring.md for every cell with a folder")
+    ju = sub.add_parser("junctions", help="M1.e across every side junction of the drawn cells with each other and the kit's row cells")
+    ju.add_argument("cells", nargs="*", help="default: every cell with a folder")
+    ju.add_argument("--gds", default="build/gds", help="folder of CELL.gds (default build/gds)")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "static":
@@ -53,6 +56,9 @@ def main(argv=None):
         elif a.cmd == "wiring":
             from . import wiring
             wiring.main(a.cells, a.report)
+        elif a.cmd == "junctions":
+            from . import junctions
+            return junctions.main(a.cells or names(), a.gds)
         elif a.cmd == "views":
             from . import verilog
             verilog.main(a.cells or names(), a.out)

@@ -78,6 +78,22 @@ class Rules:
         return self.cont_size + 2 * self.actcont_poly_space + self.gate_length
 
     @property
+    def m1_wide_width(self):
+        """M1.e's width condition."""
+        return self.condition("m1_wide_space", "wider_than")
+
+    @property
+    def m1_wide_run(self):
+        """M1.e's parallel-run condition."""
+        return self.condition("m1_wide_space", "run_over")
+
+    def condition(self, entry, key):
+        v = self.entries[entry].get(key)
+        if not isinstance(v, (int, float)) or v <= 0 or nm(v) % self.grid:
+            raise BupalError(f"{self.path}: entry {entry}: {key} = {v!r} is not a positive length on the {self.grid} nm grid")
+        return nm(v)
+
+    @property
     def m1_pad(self):
         """Metal1 over a contact, with the endcap on every side."""
         return self.cont_size + 2 * self.m1_cont_endcap

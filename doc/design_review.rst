@@ -188,3 +188,9 @@ budget, measured figures in Bupal recorded figures.
      - README states each; brief:review2:S1 reworded
      - none: documents alone
      - fixed in the documents; S1 stays open
+   * - L3
+     - two cells abutted on the side where each has a wide Metal1 landing: cpl_ha_1 and cpl_fa_1 left against left, 0.18 um apart over 1.325 um, against M1.e's 0.22 um; the kit's deck, run shielded, gives no marker for two wide lines. ``python -m bupal junctions`` on ``make all`` of d1392b8: 4 of 1,735 junctions, those two and each landing against sg13g2_and2_1's right side (0.215 um)
+     - high
+     - a wide Metal1 part taller than M1.e's run keeps 0.13 um (M1.e less the 0.09 um M1.b half) from the cell's sides; no cell grew
+     - tests/test_junctions.py: M1.e unshielded at all 1,735 side junctions of the drawn cells with each other and the kit's row cells, a planted margin cut, the rule's limits, the kit's deck beside it
+     - fixed

@@ -4,7 +4,8 @@ import re
 import pytest
 
 from bupal import template
-from bupal.rules import Rules
+from bupal.errors import BupalError
+from bupal.rules import RULES, Rules
 
 DECKS = template.kit_dir().parent.parent / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
 
@@ -29,3 +30,17 @@ def test_entry_names_a_deck_rule(reported, entry):
 def test_unknown_rule_name_is_not_reported(reported):
     assert "Gat.zz" not in reported
     assert "M6.a" not in reported and "M#{met_no}.a" not in reported
+
+
+def test_wide_space_conditions():
+    assert (Rules().m1_wide_width, Rules().m1_wide_run) == (300, 1000)
+
+
+@pytest.mark.parametrize("new", ["wider_than = 0.303", "wider_than = -0.30", "wider_than = \"0.30\"", ""])
+def test_bad_wide_space_condition_fails(tmp_path, new):
+    text = RULES.read_text()
+    old = next(line for line in text.splitlines() if line.startswith("wider_than"))
+    path = tmp_path / "rules.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(BupalError, match="m1_wide_space: wider_than"):
+        Rules(path).m1_wide_width
