@@ -105,12 +105,17 @@ def where(pair):
     return f"({box.center().x * DBU:g}, {box.center().y * DBU:g}) um"
 
 
-def main(cells, gds_dir="build/gds"):
-    r = Rules()
+def library(cells, gds_dir, r):
+    """The drawn cells from gds_dir/CELL.gds and the kit's row cells, as {name: Cell} each."""
     own = {}
     for c in cells:
         own.update(read_cells(Path(gds_dir) / f"{c}.gds", [c], r.t("height")))
-    kit = read_cells(template.kit_file("gds"), height=r.t("height"))
+    return own, read_cells(template.kit_file("gds"), height=r.t("height"))
+
+
+def main(cells, gds_dir):
+    r = Rules()
+    own, kit = library(cells, gds_dir, r)
     bad, n = check(own, kit, r)
     for a, sa, b, sb, found in bad:
         print(f"M1.e: {a} {sa} side against {b} {sb} side: {len(found)} edge pairs, first at {where(found[0])}")

@@ -6,7 +6,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from bupal import drcjudge, junctions, template
+from bupal import drcjudge, junctions
 from bupal.blocks import finish
 from bupal.draw import LAYERS, Builder
 from bupal.errors import BupalError
@@ -68,10 +68,7 @@ def test_every_pair_of_sides_once():
 
 
 def test_drawn_cells():
-    own = {}
-    for c in names():
-        own.update(junctions.read_cells(ROOT / "build" / "gds" / f"{c}.gds", [c], H))
-    kit = junctions.read_cells(template.kit_file("gds"), height=H)
+    own, kit = junctions.library(names(), ROOT / "build" / "gds", R)
     bad, n = junctions.check(own, kit, R)
     assert n == len(own) * (2 * len(own) + 1) + 4 * len(own) * len(kit)
     assert not bad, [f"{a} {sa} / {b} {sb} at {junctions.where(f[0])}" for a, sa, b, sb, f in bad]
